@@ -1,0 +1,27 @@
+// d_cosim wrapper: one input vector, one output vector, because vlnggen
+// reorders single ports.
+
+module odic_sequencer_cosim (
+    input  logic [4:0]  in_vec,   // {cmp_n, cmp_p, en, rst_n, clk}
+    output logic [27:0] out_vec   // {unresolved, done, code, dac, fire, cal_fb, cal_a, top_short, top_cm, trk}
+);
+
+    odic_sequencer sequencer (
+        .clk       (in_vec[0]),
+        .rst_n     (in_vec[1]),
+        .en        (in_vec[2]),
+        .cmp_p     (in_vec[3]),
+        .cmp_n     (in_vec[4]),
+        .trk       (out_vec[0]),
+        .top_cm    (out_vec[1]),
+        .top_short (out_vec[2]),
+        .cal_a     (out_vec[3]),
+        .cal_fb    (out_vec[4]),
+        .fire      (out_vec[5]),
+        .dac       (out_vec[15:6]),
+        .code      (out_vec[25:16]),
+        .done      (out_vec[26]),
+        .unresolved(out_vec[27])
+    );
+
+endmodule
