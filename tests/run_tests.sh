@@ -6,4 +6,8 @@ cd "$(dirname "$0")/.."
 echo "sequencer lint"
 verilator --lint-only -Wall --top-module odic_sequencer_cosim \
     rtl/odic_sequencer_cosim.sv rtl/odic_sequencer.sv
+echo "generated DAC netlist matches its generator"
+python3 -c 'import sys; sys.path.insert(0, "tools"); import gen_cdac; sys.stdout.write(gen_cdac.netlist())' \
+    | diff - spice/odic_cdac.spice
+
 echo "own tests: passed"

@@ -1,0 +1,78 @@
+* Odic comparator offset after latch calibration, binary search on the input
+.include ../spice/odic_comparator.spice
+
+* Differential input of the decision, set by the search
+.param vd = 0
+* Differential input at the operating point, for the preamplifier's own offset
+.param vdo = 0
+
+* Supplies and bias
+vvdda vdda 0 {vdd}
+iibias 0 ibias 1u
+xbias ibias vbp vbn_casc vdda 0 odic_bias
+
+* Top-plate stand-ins: shorted at VCM through calibration, then the decision input
+vinp_src inp_src 0 pwl(0 {vcm+vdo/2} 2250n {vcm+vdo/2} 2251n {vcm+vd/2})
+vinn_src inn_src 0 pwl(0 {vcm-vdo/2} 2250n {vcm-vdo/2} 2251n {vcm-vd/2})
+rinp inp_src inp 2k
+rinn inn_src inn 2k
+ctopp inp 0 2.5p
+ctopn inn 0 2.5p
+
+* Sequencer timing: calibration halves in cycles 35-3 and 4-9, one bit cycle from 13
+vcal_a cal_a_pin 0 pwl(0 {vdd} 1125n {vdd} 1126n 0)
+vcal_fb cal_fb_pin 0 pwl(0 {vdd} 1875n {vdd} 1876n 0)
+vfire fire_pin 0 pwl(0 0 2375n 0 2376n {vdd} 2500n {vdd} 2501n 0)
+xbca cal_a_pin cal_a cal_a_b vdda 0 odic_inbuf
+xbcf cal_fb_pin cal_fb cal_fb_b vdda 0 odic_inbuf
+xbfi fire_pin fire fire_b vdda 0 odic_inbuf
+
+xcmp inp inn outp outn vbp vbn_casc cal_a cal_fb fire vdda 0 odic_comparator
+* sequencer input pins
+coutp outp 0 5f
+coutn outn 0 5f
+
+.control
+set num_threads=1
+save v(outp) v(outn) v(vdda)
+
+* The decision is read 5 ns before fire falls, as the sequencer does.
+* A latch still undecided there reads as a 1, the converter's own rule.
+let low = -40e-3
+let high = 40e-3
+let step = 0
+while step < 12
+  let mid = (low + high)/2
+  alterparam vd = $&mid
+  reset
+  tran 1n 2500n 0 1n
+  unlet outp_read
+  meas tran outp_read find v(outp) at=2495n
+  if outp_read < v(vdda)[0]/2
+    let high = mid
+  else
+    let low = mid
+  end
+  let step = step + 1
+end
+let vos_mv = 1e3*(low + high)/2
+if abs(vos_mv) > 39
+  echo "comparator_offset: the search ended at its bound of 40 mV"
+end
+
+* Preamplifier's own offset: output at zero input over the gain, at the operating point
+alterparam vdo = 0
+reset
+op
+let pre_zero = v(xcmp.pre_p) - v(xcmp.pre_n)
+alterparam vdo = 2e-3
+reset
+op
+let pre_gain = (v(xcmp.pre_p) - v(xcmp.pre_n) - pre_zero)/2e-3
+let vos_pre_mv = -1e3*pre_zero/pre_gain
+
+echo "vos_pre_mv = $&vos_pre_mv"
+echo "pre_gain = $&pre_gain"
+echo "vos_mv = $&vos_mv"
+.endc
+.end

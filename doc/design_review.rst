@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it
+and who worked concrete cases through it: headroom, range, stability and
+start-up at the worst corner, the sequencer's orders, and the CPU time of the
+longest run. A second reading of the plan added line 12. Each line below is a
+failing case that held, the fix now in the design, and the bench or run that
+covers it. "Pending" means the covering bench is not built yet and the case
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 9 34 30 23
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - serious
+     - The sub node touches only capacitor plates, so it has no DC path. An
+       operating point fails (singular matrix) and on silicon its charge is
+       whatever power-up leaves; 0.19 V between the two sub nodes is 1 LSB of
+       offset.
+     - Each sub node has an nfet to VCM on ``top_cm``, and the two sub nodes
+       a switch on ``top_short``, so both arrays sample at the same instant.
+     - ``adc_codes`` at every corner, started from reset with no ``.ic`` on
+       any stored node; its log shows the converged operating point.
+   * - 2
+     - serious
+     - Regular-Vt track switches at ss, -40 C, 1.62 V reach about 111 kOhm
+       near 0.9 V, a 77 ns time constant and about 44 dB SNDR at a
+       near-Nyquist tone.
+     - LVT transmission gates, pfet about twice the nfet, sized for the
+       largest R_on C over 0.05 to 1.45 V at ss cold to stay at or under
+       3.5 ns.
+     - ``tgate_ron`` design bench; the model's R_on(V) sweep and
+       ``model_sndr`` (pending).
+   * - 3
+     - serious
+     - A start-up test that begins with the first half of calibration cannot
+       fail: that half rewrites every stored node, so even a crossed feedback
+       switch prints no spread.
+     - ``latch_cal_startup`` closes the loop with the held gates and the
+       feedback capacitor plates forced to opposite rails, then to the same
+       rail, and judges the held gates at the end of cycle 9. Reset holds the
+       sequencer in cycle 35, so the first conversion is fully calibrated.
+     - ``latch_cal_startup``; the planted fault ``sfb_crossed``;
+       ``adc_codes`` counts its first conversion.
+   * - 4
+     - serious
+     - A pfet in a top-plate switch sits with its gate 0.16 V above a top
+       plate at 1.46 V when VDDA is 1.62 V, and leaks about 1 nA/um at ff and
+       85 C, a corner no CI corner reaches.
+     - The top-plate and sub-node switches pass only VCM and are nfets, with
+       a leakage budget of 0.25 LSB over a conversion at ff, 85 C, 1.62 V.
+     - The crossing run at ff, 85 C, 1.62 V with inputs of +-1.49 V
+       (pending).
+   * - 5
+     - moderate
+     - With no terminating unit the DAC has 1023 steps and its first
+       comparison sits 0.5 LSB off, so every positive input at a code centre
+       reads one code low.
+     - The sub array has a terminating unit (VREFN on the P side, VREFP on
+       the N side) and the bridge is (16 + sub-node load)/15 units, which
+       makes the weights binary over 1024 units with the first comparison at
+       0 V.
+     - ``adc_codes`` against code = floor((vin + 1.5 V)/LSB).
+   * - 6
+     - moderate
+     - Calibration stores one sample of the preamplifier's noise and the held
+       gates' kT/C for a whole conversion; ``.noise`` at the decision point
+       leaves it out.
+     - ``comparator_noise`` prints the rms sum of the decision noise and the
+       stored term from ``.noise`` of the closed calibration loop.
+     - ``comparator_noise``; ``model_sndr`` (pending).
+   * - 7
+     - moderate
+     - Releasing the DAC code after the last bit while the top plates float
+       sends a top plate to -0.63 V at +1.4 V input and forward-biases the
+       switch junctions every conversion.
+     - The final code stays on ``dac[9:0]`` through cycles 33 and 34, the top
+       plates are clamped to VCM in cycle 34 and tracking starts in cycle 35.
+     - ``adc_codes`` fails when a top plate leaves -0.2 V to VDDA + 0.2 V;
+       the sequencer bench's check on the order (pending).
+   * - 8
+     - moderate
+     - One sequencer edge opens S_CSCD, S_DIFFMD and S_BIAS, another opens
+       S_FB and changes the loads over. In the wrong order the stored current
+       is lost, and 100 ps of skew leaves about 3 mV.
+     - The latch makes both orders locally with inverter delays.
+     - ``comparator_offset`` at ss_cold and ff_hot over 30 seeds.
+   * - 9
+     - moderate
+     - The latch's reset and decided levels sit close to the output
+       inverter's trip point, so both outputs can read as decided in reset.
+     - The output stage keeps a 0.15 V window on both sides of its trip
+       point at the corners that squeeze it, with regular-Vt input devices.
+     - ``comparator_resolve``; ``adc_codes`` fails when ``cmp_p`` or
+       ``cmp_n`` is low at the end of any latch reset.
+   * - 10
+     - moderate
+     - A fixed bench current and poly loads move the preamplifier's gain from
+       3.84 at ss cold to 2.43 at ff hot, outside a 2.5 to 3.5 window.
+     - The window is 2.4 to 4.0, and the noise and offset budgets refer the
+       latch through 2.4.
+     - ``preamp_char`` design bench; ``comparator_noise`` at ff_hot.
+   * - 11
+     - moderate
+     - The CPU count left out the second transistor run of
+       ``model_agreement`` and the offset search of each model sample.
+     - The model samples only the DAC weights under mismatch, and whole
+       converter decks state a 1 ns maximum step.
+     - The wall times that ``.ci/run`` prints.
+   * - 12
+     - serious
+     - At +1.4 V input all 16 sub units track 1.45 V; when their bottom
+       plates step to 0 V in cycle 13 the sub node falls to about -0.65 V, so
+       its off nfets conduct and the sampled charge leaks, about 2.6 LSB.
+     - Only the main array samples. A 64th main unit tracks the input and
+       goes to VCM after tracking, and the sub array's bottom plates sit at
+       VCM while tracking. The sampled charge and the transfer are unchanged
+       and the sub node stays within 0 to 1.5 V.
+     - ``cdac_steps`` design bench (sub node range); ``adc_codes`` at every
+       corner.
