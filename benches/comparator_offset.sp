@@ -59,20 +59,23 @@ let vos_mv = 1e3*(low + high)/2
 if abs(vos_mv) > 39
   echo "comparator_offset: the search ended at its bound of 40 mV"
 end
+set vos_s = "$&vos_mv"
 
 * Preamplifier's own offset: output at zero input over the gain, at the operating point
 alterparam vdo = 0
 reset
 op
 let pre_zero = v(xcmp.pre_p) - v(xcmp.pre_n)
+set pre_zero_s = "$&pre_zero"
 alterparam vdo = 2e-3
 reset
 op
+let pre_zero = $pre_zero_s
 let pre_gain = (v(xcmp.pre_p) - v(xcmp.pre_n) - pre_zero)/2e-3
 let vos_pre_mv = -1e3*pre_zero/pre_gain
 
 echo "vos_pre_mv = $&vos_pre_mv"
 echo "pre_gain = $&pre_gain"
-echo "vos_mv = $&vos_mv"
+echo "vos_mv = $vos_s"
 .endc
 .end

@@ -102,11 +102,16 @@ cw_g12 g12 VSSA 2f
 cw_g5 g5 VSSA 2f
 cw_g6 g6 VSSA 2f
 
-* output stage: a vbp unit pulls up against a regular nfet, so the trip is V_GS of that nfet at 0.5 uA
+* output stage: a vbp unit pulls up against a long regular nfet, so the trip is V_GS of that
+* nfet at 0.5 uA; L=4 lifts it 0.15 V clear of the reset HG at ss cold
 xo1p_p o1p vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xo1p_n o1p hg2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xo1p_n o1p hg2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xo1n_p o1n vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xo1n_n o1n hg1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xo1n_n o1n hg1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* HG rests near the trip in calibration, so the first stage is held low there to keep the
+* inverters after it out of their crossover current
+xo1p_c o1p cal VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xo1n_c o1n cal VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xo2p_p o2p o1p VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xo2p_n o2p o1p VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xo2n_p o2n o1n VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
