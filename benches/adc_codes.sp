@@ -75,7 +75,8 @@ let half = vdd_v/2
 let code = (v(c9)*512 + v(c8)*256 + v(c7)*128 + v(c6)*64 + v(c5)*32 + v(c4)*16 + v(c3)*8 + v(c2)*4 + v(c1)*2 + v(c0))/vdd_v
 let power = v(vdda)*(-i(vvdda)) + v(vrefp_src)*(-i(vvrefp)) + v(vcm)*(-i(vvcm)) + v(ibias)*1e-6
 
-* Codes, read 60 ns after done rises
+* Codes, read 60 ns after done rises. Each meas result is cleared first, so a meas that
+* fails leaves no stale value behind and its use stops the run with an error.
 let ideal = vector(8)
 let ideal[0] = 34
 let ideal[1] = 171
@@ -91,8 +92,11 @@ let index = 0
 while index < 8
   let n = index + 1
   let t_read = 4875e-9 + 60e-9 + index*5e-6
+  unlet code_read
+  unlet unres_read
   meas tran code_read find code at=$&t_read
   meas tran unres_read find v(unres) at=$&t_read
+  let unres_v = unres_read
   if unres_read > half
     let stalls = stalls + 1
   end
@@ -105,8 +109,11 @@ end
 let reset_fails = 0
 let edge = 1
 while edge <= 80
+  unlet cp_reset
+  unlet cn_reset
   meas tran cp_reset find v(cmp_p) when v(fire)=$&half rise=$&edge
   meas tran cn_reset find v(cmp_n) when v(fire)=$&half rise=$&edge
+  let reset_read = cp_reset + cn_reset
   if cp_reset < half
     let reset_fails = reset_fails + 1
   end

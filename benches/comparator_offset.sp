@@ -48,6 +48,8 @@ while step < 12
   tran 1n 2500n 0 1n
   unlet outp_read
   meas tran outp_read find v(outp) at=2495n
+  * a failed meas leaves outp_read undefined, and this line then stops the run with an error
+  let outp_v = outp_read
   if outp_read < v(vdda)[0]/2
     let high = mid
   else

@@ -54,6 +54,8 @@ end
 * Both full-scale decisions must have landed on their side first
 meas tran outn_full find v(outn) at=2495n
 meas tran outp_full find v(outp) at=2995n
+* a failed meas leaves its vector undefined, and this line then stops the run with an error
+let full_read = outn_full + outp_full
 if outn_full > half
   echo "comparator_resolve: no decision for the negative full-scale input"
   let t_resolve_ns = 1000

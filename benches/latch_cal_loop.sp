@@ -103,6 +103,8 @@ meas ac gain_low_db find loop_db at=100k
 meas ac gain_high_db find loop_db at=10g
 meas ac f_cross when loop_db=0 cross=1
 meas ac phase_cross find loop_deg when loop_db=0 cross=1
+* a failed meas leaves its vector undefined, and this line then stops the run with an error
+let meas_read = gain_low_db + gain_high_db + f_cross + phase_cross
 let phase_margin_deg = 180 + phase_cross
 let crossover_mhz = f_cross/1e6
 echo "crossover_mhz = $&crossover_mhz"

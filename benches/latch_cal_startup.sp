@@ -50,6 +50,8 @@ alterparam force1=1
 alterparam force2=0
 reset
 tran 0.5n 1880n 0 1n
+unlet g3
+unlet g4
 meas tran g3 find v(xdut.g3) at=1874n
 meas tran g4 find v(xdut.g4) at=1874n
 set g3_hl = "$&g3"
@@ -60,6 +62,8 @@ alterparam force1=0
 alterparam force2=1
 reset
 tran 0.5n 1880n 0 1n
+unlet g3
+unlet g4
 meas tran g3 find v(xdut.g3) at=1874n
 meas tran g4 find v(xdut.g4) at=1874n
 set g3_lh = "$&g3"
@@ -70,6 +74,8 @@ alterparam force1=1
 alterparam force2=1
 reset
 tran 0.5n 1880n 0 1n
+unlet g3
+unlet g4
 meas tran g3 find v(xdut.g3) at=1874n
 meas tran g4 find v(xdut.g4) at=1874n
 set g3_hh = "$&g3"
@@ -80,6 +86,8 @@ alterparam force1=0
 alterparam force2=0
 reset
 tran 0.5n 1880n 0 1n
+unlet g3
+unlet g4
 meas tran g3 find v(xdut.g3) at=1874n
 meas tran g4 find v(xdut.g4) at=1874n
 set g3_ll = "$&g3"
