@@ -101,7 +101,10 @@ while index < 8
     let stalls = stalls + 1
   end
   let measured[index] = floor(code_read + 0.5)
-  echo "code_$&n = $&measured[$&index]  ideal = $&ideal[$&index]"
+  let code_now = measured[index]
+  let ideal_now = ideal[index]
+  echo "code_$&n = $&code_now"
+  echo "ideal_$&n = $&ideal_now"
   let index = index + 1
 end
 
@@ -135,9 +138,9 @@ let top_max_v = max(top_p_max, top_n_max)
 meas tran power_avg avg power from=125n to=40125n
 let power_uw = power_avg*1e6
 
-let code_error_lsb = max(abs(measured - ideal))
+let code_error_lsb = vecmax(abs(measured - ideal))
 let valid = 1
-if measured[0] < 0
+if vecmin(measured) < 0
   let valid = 0
 end
 if top_min_v < -0.2
