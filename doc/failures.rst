@@ -27,10 +27,10 @@ Top plate dips when tracking stops
 ----------------------------------
 
 An early ``adc_codes`` run at ss_cold showed the top plates dipping to
--0.13 V at the falling edge of ``trk``, charge from the track gates'
-channels. That is inside the -0.2 V bound that the bench checks, so no
-change was made for it. With the sampling on the main array alone (below)
-the sign-off run of the results table gives -0.074 V at ss_cold.
+-0.13 V at the falling edge of ``trk``, when the bottom plates leave the
+inputs. That is inside the -0.2 V bound that the bench checks, so no
+change was made for it. The sign-off run of the results table gives
+-0.074 V at ss_cold.
 
 Preamplifier tail out of headroom
 ---------------------------------
