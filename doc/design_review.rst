@@ -123,5 +123,6 @@ stands in ``signoff/pending``.
        goes to VCM after tracking, and the sub array's bottom plates sit at
        VCM while tracking. The sampled charge and the transfer are unchanged
        and the sub node stays within 0 to 1.5 V.
-     - ``cdac_steps`` design bench (sub node range); ``adc_codes`` at every
-       corner.
+     - The project's own rows ``sub_node_low_pos`` and ``sub_node_low_neg``
+       (``cdac_steps`` at +-1.4 V input, every corner, sub node at least
+       -0.1 V); ``adc_codes`` at every corner.

@@ -40,7 +40,7 @@ cycle 33 and held on ``dac[9:0]`` until the top plates are clamped again.
 
 ## Results
 
-Figures from `signoff run signoff/odic.toml`, signoff 1.6c, run on 2026-12-24 on 8 cores (454 s for the benches). All are on the
+Figures from `signoff run signoff/odic.toml`, signoff 1.6c, run by `.ci/run` on a clean clone on 2026-12-24 with 8 cores. All are on the
 schematic with nominal devices except the offset rows, which take 30
 fixed-seed mismatch samples. Noise figures are estimates from `.noise`,
 since ngspice devices are silent in transient.
@@ -55,6 +55,8 @@ since ngspice devices are silent in transient.
 | comparator_resolve, 1.5 mV after full scale (ns) | ≤ 60 | | 34.8 | | met |
 | latch_cal_stability, phase margin (deg) | ≥ 45 | 73.8 | 74.5 | 73.2 | met |
 | latch_cal_startup, spread of the held gates (mV) | ≤ 1 | 0.049 | 0.069 | 0.166 | met |
+| sub_node_low_pos, lowest sub node at +1.4 V (V), own row | ≥ -0.1 | -0.015 | -0.015 | -0.012 | met |
+| sub_node_low_neg, lowest sub node at -1.4 V (V), own row | ≥ -0.1 | 0.081 | 0.078 | 0.083 | met |
 | model_dnl, model_sndr, model_agreement | | | | | pending: the model comes later |
 | sequencer_bench, sequencer_reset, sequencer_route, sequencer_slack_slow, sequencer_slack_fast, sequencer_derate | | | | | pending: the sequencer bench and flow come later |
 
@@ -64,6 +66,10 @@ stayed within -0.074 V and 1.395 V, every latch reset left both comparator
 outputs high, and no conversion timed out. The planted fault
 (`tests/faults/sfb_crossed.patch`, S_FB taken to the other side's high-gain
 node) makes latch_cal_startup fail in the same run.
+
+The two sub-node rows are the project's own, not the specification's. They
+keep the sub nodes above ground through the main bits, where their off
+switches would otherwise lose the sampled charge.
 
 Rows marked pending stand in `signoff/pending` with their reason. A run
 ends in SIGNOFF OPEN while any item is pending. Only SIGNOFF PASS, the last
