@@ -40,7 +40,8 @@ cycle 33 and held on ``dac[9:0]`` until the top plates are clamped again.
 
 ## Results
 
-Figures from `signoff run signoff/odic.toml`, signoff 1.6c, run by `.ci/run` on a clean clone on 2026-12-24 with 8 cores. All are on the
+Figures from `signoff run signoff/odic.toml` (signoff 1.6c), run by
+`.ci/run` on a clean clone on 2026-12-24 with 8 cores. All are on the
 schematic with nominal devices except the offset rows, which take 30
 fixed-seed mismatch samples. Noise figures are estimates from `.noise`,
 since ngspice devices are silent in transient.
