@@ -45,58 +45,29 @@ sfb2 xdut.fb2 rail2 force 0 swforce
 set num_threads=1
 save v(xdut.g3) v(xdut.g4) v(xdut.hg1) v(xdut.hg2)
 
-* side 1 high, side 2 low
-alterparam force1=1
-alterparam force2=0
-reset
-tran 0.5n 1880n 0 1n
-unlet g3
-unlet g4
-meas tran g3 find v(xdut.g3) at=1874n
-meas tran g4 find v(xdut.g4) at=1874n
-set g3_hl = "$&g3"
-set g4_hl = "$&g4"
+* forced rails of side 1 and side 2: high-low, low-high, both high, both low
+set g3_list = ( )
+set g4_list = ( )
+foreach rails 10 01 11 00
+  let rails_code = $rails
+  let rail1_high = floor(rails_code/10)
+  let rail2_high = rails_code - 10*rail1_high
+  alterparam force1 = $&rail1_high
+  alterparam force2 = $&rail2_high
+  reset
+  tran 0.5n 1880n 0 1n
+  unlet g3
+  unlet g4
+  meas tran g3 find v(xdut.g3) at=1874n
+  meas tran g4 find v(xdut.g4) at=1874n
+  set g3_list = ( $g3_list $&g3 )
+  set g4_list = ( $g4_list $&g4 )
+end
 
-* side 1 low, side 2 high
-alterparam force1=0
-alterparam force2=1
-reset
-tran 0.5n 1880n 0 1n
-unlet g3
-unlet g4
-meas tran g3 find v(xdut.g3) at=1874n
-meas tran g4 find v(xdut.g4) at=1874n
-set g3_lh = "$&g3"
-set g4_lh = "$&g4"
-
-* both high
-alterparam force1=1
-alterparam force2=1
-reset
-tran 0.5n 1880n 0 1n
-unlet g3
-unlet g4
-meas tran g3 find v(xdut.g3) at=1874n
-meas tran g4 find v(xdut.g4) at=1874n
-set g3_hh = "$&g3"
-set g4_hh = "$&g4"
-
-* both low
-alterparam force1=0
-alterparam force2=0
-reset
-tran 0.5n 1880n 0 1n
-unlet g3
-unlet g4
-meas tran g3 find v(xdut.g3) at=1874n
-meas tran g4 find v(xdut.g4) at=1874n
-set g3_ll = "$&g3"
-set g4_ll = "$&g4"
-
-echo "held M3 gates (V): $g3_hl $g3_lh $g3_hh $g3_ll"
-echo "held M4 gates (V): $g4_hl $g4_lh $g4_hh $g4_ll"
-compose g3_all values $g3_hl $g3_lh $g3_hh $g3_ll
-compose g4_all values $g4_hl $g4_lh $g4_hh $g4_ll
+echo "held M3 gates (V): $g3_list"
+echo "held M4 gates (V): $g4_list"
+compose g3_all values $g3_list
+compose g4_all values $g4_list
 let spread3 = 1000*(vecmax(g3_all) - vecmin(g3_all))
 let spread4 = 1000*(vecmax(g4_all) - vecmin(g4_all))
 let cal_spread_mv = spread3
