@@ -20,7 +20,9 @@ vvdda vdda 0 {vdd}
 vvrefp vrefp_src 0 {vref}
 rrefp vrefp_src vrefp 10
 crefp vrefp 0 100n
-vvcm vcm 0 {vcm}
+vvcm vcm_src 0 {vcm}
+rcm vcm_src vcm 100
+ccm vcm 0 100n
 iibias 0 ibias 1u
 
 * Each input steps 5 ns into the tracking cycle of its conversion
@@ -65,7 +67,7 @@ xadc vdda 0 vrefp 0 vcm vinp vinn ibias
 
 .control
 set num_threads=1
-save v(vdda) v(vrefp_src) v(vcm) v(ibias) i(vvdda) i(vvrefp) i(vvcm)
+save v(vdda) v(vrefp_src) v(vcm_src) v(ibias) i(vvdda) i(vvrefp) i(vvcm)
 + v(xadc.top_p) v(xadc.top_n) v(cmp_p) v(cmp_n) v(fire) v(done) v(unres)
 + v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 tran 1n 40.2u 0 1n
@@ -73,7 +75,7 @@ tran 1n 40.2u 0 1n
 let vdd_v = v(vdda)[0]
 let half = vdd_v/2
 let code = (v(c9)*512 + v(c8)*256 + v(c7)*128 + v(c6)*64 + v(c5)*32 + v(c4)*16 + v(c3)*8 + v(c2)*4 + v(c1)*2 + v(c0))/vdd_v
-let power = v(vdda)*(-i(vvdda)) + v(vrefp_src)*(-i(vvrefp)) + v(vcm)*(-i(vvcm)) + v(ibias)*1e-6
+let power = v(vdda)*(-i(vvdda)) + v(vrefp_src)*(-i(vvrefp)) + v(vcm_src)*(-i(vvcm)) + v(ibias)*1e-6
 
 * Codes, read 60 ns after done rises. Each meas result is cleared first, so a meas that
 * fails leaves no stale value behind and its use stops the run with an error.

@@ -1,11 +1,8 @@
 * cdac_steps: two odic_cdac halves through sampling, the MSB step and codes around the answer
 
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/odic_tgate.spice
 .include ../spice/odic_inbuf.spice
 .include ../spice/odic_cdac.spice
-
-.param vdd=1.8 vref=1.5 vcm=0.75
 
 * input at a code centre, in LSB from zero; the loop below runs +477.5 and -477.5
 .param vin_lsb=477.5
@@ -21,7 +18,10 @@ vrs vref_s 0 {vref}
 rref vref_s vrefp 10
 cref vrefp 0 100n
 vrn vrefn 0 0
-vcms vcm 0 {vcm}
+* VCM from the bench through 100 Ohm, decoupled with 100 nF at the macro
+vcms vcm_s 0 {vcm}
+rcm vcm_s vcm 100
+ccm vcm 0 100n
 vps inp_s 0 {vcm + vin/2}
 vns inn_s 0 {vcm - vin/2}
 rinp inp_s vinp 100
