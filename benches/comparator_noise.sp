@@ -3,6 +3,8 @@
 * the stored term from the closed calibration loop in each half, the decision term at the
 * start of a decision. The figure is their rms sum, referred to the comparator input.
 .include ../spice/odic_comparator.spice
+.include ../spice/odic_bias.spice
+.include ../spice/odic_inbuf.spice
 
 * Supplies and bias
 vvdda vdda 0 {vdd}

@@ -1,5 +1,7 @@
 * Odic comparator offset after latch calibration, binary search on the input
 .include ../spice/odic_comparator.spice
+.include ../spice/odic_bias.spice
+.include ../spice/odic_inbuf.spice
 
 * Differential input of the decision, set by the search
 .param vd = 0

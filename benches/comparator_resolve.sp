@@ -1,5 +1,7 @@
 * Odic comparator decision time for 1.5 mV after a full-scale opposite decision
 .include ../spice/odic_comparator.spice
+.include ../spice/odic_bias.spice
+.include ../spice/odic_inbuf.spice
 
 .param vfull = 1.4
 .param vsmall = 1.5m
