@@ -1,49 +1,50 @@
 * latch_cal_startup: the calibration loop forgets storage nodes forced to the rails
+.include ../spice/odic_comparator.spice
 .include ../spice/odic_bias.spice
-.include ../spice/odic_latch.spice
+.include ../spice/odic_inbuf.spice
 
 .param force1=1 force2=0
 .param t_half=1125n t_end=1875n t_force=1140n
 
-* supplies and bias
-vdd vdda 0 {vdd}
-vss vssa 0 0
-ib vdda ibias 1u
-xbias ibias vbp vbn_casc vdda vssa odic_bias
+* Supplies and bias
+vvdda vdda 0 {vdd}
+iibias 0 ibias 1u
+xbias ibias vbp vbn_casc vdda 0 odic_bias
 
-* preamplifier stand-in, both sides at 0.2 V
-vcm cm 0 0.2
-rinp cm inp 100k
-cinp inp 0 150f
-rinn cm inn 100k
-cinn inn 0 150f
+* Top-plate stand-ins, shorted at VCM through calibration
+vinp_src inp_src 0 {vcm}
+vinn_src inn_src 0 {vcm}
+rinp inp_src inp 2k
+rinn inn_src inn 2k
+ctopp inp 0 2.5p
+ctopn inn 0 2.5p
 
-* sequencer from cycle 35 to the end of cycle 9
-va cal_a 0 pwl(0 {vdd} {t_half} {vdd} {t_half+1n} 0)
-vb cal_fb 0 pwl(0 {vdd} {t_end} {vdd} {t_end+1n} 0)
-vc fire 0 0
+* Sequencer from cycle 35 to the end of cycle 9, through the macro's buffers
+vcal_a cal_a_pin 0 pwl(0 {vdd} {t_half} {vdd} {t_half+1n} 0)
+vcal_fb cal_fb_pin 0 pwl(0 {vdd} {t_end} {vdd} {t_end+1n} 0)
+vfire fire_pin 0 0
+xbca cal_a_pin cal_a cal_a_b vdda 0 odic_inbuf
+xbcf cal_fb_pin cal_fb cal_fb_b vdda 0 odic_inbuf
+xbfi fire_pin fire fire_b vdda 0 odic_inbuf
 
-xdut inp inn outp outn vbp vbn_casc cal_a cal_fb fire vdda vssa odic_latch
-
-* next stage
-xlp_p outp_b outp vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xlp_n outp_b outp vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xln_p outn_b outn vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xln_n outn_b outn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcmp inp inn outp outn vbp vbn_casc cal_a cal_fb fire vdda 0 odic_comparator
+* sequencer input pins
+coutp outp 0 5f
+coutn outn 0 5f
 
 * forcing switches: M3/M4 gates and both C_FB plates to a rail for 5 ns once S_BIAS is open
 vrail1 rail1 0 {force1*vdd}
 vrail2 rail2 0 {force2*vdd}
 vforce force 0 pwl(0 0 {t_force} 0 {t_force+1n} 1 {t_force+6n} 1 {t_force+7n} 0)
-sg3 xdut.g3 rail1 force 0 swforce
-sfb1 xdut.fb1 rail1 force 0 swforce
-sg4 xdut.g4 rail2 force 0 swforce
-sfb2 xdut.fb2 rail2 force 0 swforce
+sg3 xcmp.xlat.g3 rail1 force 0 swforce
+sfb1 xcmp.xlat.fb1 rail1 force 0 swforce
+sg4 xcmp.xlat.g4 rail2 force 0 swforce
+sfb2 xcmp.xlat.fb2 rail2 force 0 swforce
 .model swforce sw vt=0.5 vh=0.1 ron=100 roff=1e15
 
 .control
 set num_threads=1
-save v(xdut.g3) v(xdut.g4) v(xdut.hg1) v(xdut.hg2)
+save v(xcmp.xlat.g3) v(xcmp.xlat.g4) v(xcmp.xlat.hg1) v(xcmp.xlat.hg2)
 
 * forced rails of side 1 and side 2: high-low, low-high, both high, both low
 set g3_list = ( )
@@ -58,8 +59,8 @@ foreach rails 10 01 11 00
   tran 0.5n 1880n 0 1n
   unlet g3
   unlet g4
-  meas tran g3 find v(xdut.g3) at=1874n
-  meas tran g4 find v(xdut.g4) at=1874n
+  meas tran g3 find v(xcmp.xlat.g3) at=1874n
+  meas tran g4 find v(xcmp.xlat.g4) at=1874n
   set g3_list = ( $g3_list $&g3 )
   set g4_list = ( $g4_list $&g4 )
 end

@@ -9,5 +9,7 @@ verilator --lint-only -Wall --top-module odic_sequencer_cosim \
 echo "generated DAC netlist matches its generator"
 python3 -c 'import sys; sys.path.insert(0, "tools"); import gen_cdac; sys.stdout.write(gen_cdac.netlist())' \
     | diff - spice/odic_cdac.spice
+echo "calibration loop bench: netlist surgery and loop gain"
+python3 -m unittest tests.test_latch_cal_loop
 
 echo "own tests: passed"
