@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by readers who had no part in it
 and who worked concrete cases through it: headroom, range, stability and
 start-up at the worst corner, the sequencer's orders, and the CPU time of the
-longest run. A second reading of the plan added line 12. Each line below is a
+longest run. A second reading of the plan added line 12, and a reading of
+the plan for the drawn comparator and the corner crossings added lines 13
+to 17. Each line below is a
 failing case that held, the fix now in the design, and the bench or run that
 covers it. "Pending" means the covering bench is not built yet and the case
 stands in ``signoff/pending``.
@@ -121,8 +123,66 @@ stands in ``signoff/pending``.
        its off nfets conduct and the sampled charge leaks, about 2.6 LSB.
      - Only the main array samples. A 64th main unit tracks the input and
        goes to VCM after tracking, and the sub array's bottom plates sit at
-       VCM while tracking. The sampled charge and the transfer are unchanged
-       and the sub node stays within 0 to 1.5 V.
+       VCM while tracking. The sampled charge and the transfer are unchanged.
+       ``cdac_steps`` at tt gives a sub node between -15 mV and 1.48 V at
+       +1.4 V input and between 81 mV and 1.40 V at -1.4 V, so it dips just
+       below ground but stays far above the -0.1 V where its switches start
+       to conduct.
      - The project's own rows ``sub_node_low_pos`` and ``sub_node_low_neg``
        (``cdac_steps`` at +-1.4 V input, every corner, sub node at least
        -0.1 V); ``adc_codes`` at every corner.
+   * - 13
+     - serious
+     - Once the comparator is drawn, every bench simulates its extracted
+       netlist, which is written from the GDS even when LVS fails. A planted
+       S_FB fault that crosses the switch in the schematic alone leaves the
+       simulated latch uncrossed, so ``latch_cal_startup`` passes with the
+       fault in.
+     - The S_FB fault crosses the switch in the schematic and in the layout
+       script alike and rebuilds the layout before the run.
+     - The ``sfb_crossed`` fault of the models configuration, run on the
+       extracted comparator.
+   * - 14
+     - serious
+     - With the preamplifier and the latch drawn as two cells, the wires
+       between them (``pre_p``, ``pre_n``) lie in no checked layout. Crossing
+       them inverts every decision and passes DRC and LVS, and their
+       capacitance is never extracted. Benches of the latch rows that
+       instantiate the bare latch would run a schematic without its wire
+       estimates.
+     - The comparator is drawn and listed as one cell, ``odic_comparator``,
+       whose schematic holds both blocks. ``latch_cal_loop`` and
+       ``latch_cal_startup`` instantiate the whole comparator.
+     - LVS of ``odic_comparator``; every comparator row on the extracted
+       cell.
+   * - 15
+     - moderate
+     - CI built only the sequencer library, so a clean clone has no GDS and
+       DRC, LVS and extraction cannot run. A layout fault with no rebuild
+       leaves the clean GDS in place and is never seen.
+     - ``make`` builds the GDS from the layout script, and the layout fault
+       rebuilds it (``make layout``). One input finger left out is 48 against
+       64 um of width a side, far outside LVS's 1 % tolerance.
+     - Clean-clone CI; the ``layout_finger`` fault of the comparator
+       configuration.
+   * - 16
+     - moderate
+     - The calibration loop was measured opened at S_FB with a replica of
+       estimated loads on HG1, so after extraction the real C_FB plate and
+       S_FB resistance would no longer be in the measured loop.
+     - ``latch_cal_loop`` keeps the loop closed and measures it by double
+       injection (voltage and current) between the S_FB channel and the
+       C_FB plate, in a copy of the comparator's netlist with that one
+       terminal moved. Every extracted element stays in the loop.
+     - ``latch_cal_stability`` on the extracted comparator; the bench's own
+       tests on a loop of known gain.
+   * - 17
+     - moderate
+     - A failing crossing kept as a row by adding a corner to the models
+       configuration would run every row there, about 5 CPU-minutes more for
+       each corner, and bind locked rows at a corner the specification does
+       not name.
+     - A crossing case kept as a row goes into a small configuration of its
+       own, with that crossing's corner and the short bench only.
+     - The record of the corner crossings lists each crossing and where its
+       case is kept.

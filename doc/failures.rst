@@ -90,3 +90,12 @@ gain, so the input-referred figure was meaningless. The bench now sweeps from
 10 kHz and runs three states: the first half of calibration, the second half
 with the stored gates held, and the decision state with S_DIFFMD closed. The
 stored terms are referred to the input through the calibration's own gains.
+
+Supply current rings in whole-converter runs
+--------------------------------------------
+
+Under ngspice's default trapezoidal integration the supply current of
+``adc_codes`` alternates in sign at every time step after each decision.
+Averages are unaffected (``method=gear`` gives the same power within
+0.2 %), so the power row keeps the faster trapezoidal run, but any plot of a
+current or of a settling edge is taken from a run with ``method=gear``.
