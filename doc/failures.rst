@@ -96,6 +96,8 @@ Supply current rings in whole-converter runs
 
 Under ngspice's default trapezoidal integration the supply current of
 ``adc_codes`` alternates in sign at every time step after each decision.
-Averages are unaffected (``method=gear`` gives the same power within
-0.2 %), so the power row keeps the faster trapezoidal run, but any plot of a
-current or of a settling edge is taken from a run with ``method=gear``.
+Averages are unaffected: the deck that ``signoff sim signoff/odic.toml
+adc_codes --corner tt`` wrote gives 17.53 uW as it is and 17.51 uW with
+``method=gear`` added to its options, with the same codes. The power row
+keeps the faster trapezoidal run, but any plot of a current or of a settling
+edge is taken from a run with ``method=gear``.
