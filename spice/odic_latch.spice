@@ -88,20 +88,6 @@ xsfb2 hg2 sfb fb2 VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.12 as=
 xsb1 g3 a_late vbp VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsb2 g4 a_late vbp VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* estimated wire loads
-cw_hg1 hg1 VSSA 5f
-cw_hg2 hg2 VSSA 5f
-cw_src1 src1 VSSA 5f
-cw_src2 src2 VSSA 5f
-cw_g3 g3 VSSA 2f
-cw_g4 g4 VSSA 2f
-cw_fb1 fb1 VSSA 3f
-cw_fb2 fb2 VSSA 3f
-cw_g11 g11 VSSA 2f
-cw_g12 g12 VSSA 2f
-cw_g5 g5 VSSA 2f
-cw_g6 g6 VSSA 2f
-
 * output stage: a vbp unit pulls up against a long regular nfet, so the trip is V_GS of that
 * nfet at 0.5 uA; L=4 lifts it 0.15 V clear of the reset HG at ss cold
 xo1p_p o1p vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -22,27 +22,28 @@ xn1 outp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=0.65 nf=1 ad=4.64 as=4
 xn2 outp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=0.65 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xn3 outp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=0.65 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xn4 outp inn tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=0.65 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* the layout's end dummies of each row, held off with gate and source on the tail
+xdn1 outn tail tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=0.65 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdn2 outn tail tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=0.65 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdp1 outp tail tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=0.65 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdp2 outp tail tail tail sky130_fd_pr__pfet_01v8_lvt w=16 l=0.65 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * loads, four segments a side
 * 4 x 0.35/30 is about 120 kOhm: 0.18 V output CM and a gain of 3.2 at tt, centred
 * between 2.4 and 4.0 over the corners.
-xrp1 outp rp1 VSSA sky130_fd_pr__res_high_po w=0.35 l=30
-xrp2 rp1 rp2 VSSA sky130_fd_pr__res_high_po w=0.35 l=30
-xrp3 rp2 rp3 VSSA sky130_fd_pr__res_high_po w=0.35 l=30
-xrp4 rp3 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=30
-xrn1 outn rn1 VSSA sky130_fd_pr__res_high_po w=0.35 l=30
-xrn2 rn1 rn2 VSSA sky130_fd_pr__res_high_po w=0.35 l=30
-xrn3 rn2 rn3 VSSA sky130_fd_pr__res_high_po w=0.35 l=30
-xrn4 rn3 VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=30
+xrp1 outp rp1 VSSA sky130_fd_pr__res_high_po_0p35 l=30
+xrp2 rp1 rp2 VSSA sky130_fd_pr__res_high_po_0p35 l=30
+xrp3 rp2 rp3 VSSA sky130_fd_pr__res_high_po_0p35 l=30
+xrp4 rp3 VSSA VSSA sky130_fd_pr__res_high_po_0p35 l=30
+xrn1 outn rn1 VSSA sky130_fd_pr__res_high_po_0p35 l=30
+xrn2 rn1 rn2 VSSA sky130_fd_pr__res_high_po_0p35 l=30
+xrn3 rn2 rn3 VSSA sky130_fd_pr__res_high_po_0p35 l=30
+xrn4 rn3 VSSA VSSA sky130_fd_pr__res_high_po_0p35 l=30
 
 * C_L
 * 6 x 6 um MIM brings each output to about 105 fF: tau 13 ns at tt and 15 ns at
 * ss cold, with the input-referred noise under 200 uV rms at every corner.
 xcp outp VSSA sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xcn outn VSSA sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-
-* wire to the latch gates, estimated
-cwp outp VSSA 5f
-cwn outn VSSA 5f
 
 .ends odic_preamp
