@@ -4,16 +4,27 @@
 .include ../spice/odic_comparator.spice
 .include ../spice/odic_inbuf.spice
 
-* Inputs at the centres of codes 34, 171, 307, 444, 579, 716, 852 and 989
+* Inputs at the centres of codes 34, 171, 307, 444, 579, 716, 852 and 989. The first and
+* last codes are parameters so that a run can take the inputs out to the ends of the range.
+.param code_first = 34
+.param code_last = 989
 .param lsb = {3/1024}
-.param vin1 = {34.5*lsb - 1.5}
+.param vin1 = {(code_first + 0.5)*lsb - 1.5}
 .param vin2 = {171.5*lsb - 1.5}
 .param vin3 = {307.5*lsb - 1.5}
 .param vin4 = {444.5*lsb - 1.5}
 .param vin5 = {579.5*lsb - 1.5}
 .param vin6 = {716.5*lsb - 1.5}
 .param vin7 = {852.5*lsb - 1.5}
-.param vin8 = {989.5*lsb - 1.5}
+.param vin8 = {(code_last + 0.5)*lsb - 1.5}
+.csparam input1 = {vin1}
+.csparam input2 = {vin2}
+.csparam input3 = {vin3}
+.csparam input4 = {vin4}
+.csparam input5 = {vin5}
+.csparam input6 = {vin6}
+.csparam input7 = {vin7}
+.csparam input8 = {vin8}
 
 * Supplies, reference and bias
 vvdda vdda 0 {vdd}
@@ -80,14 +91,6 @@ let power = v(vdda)*(-i(vvdda)) + v(vrefp_src)*(-i(vvrefp)) + v(vcm_src)*(-i(vvc
 * Codes, read 60 ns after done rises. Each meas result is cleared first, so a meas that
 * fails leaves no stale value behind and its use stops the run with an error.
 let ideal = vector(8)
-let ideal[0] = 34
-let ideal[1] = 171
-let ideal[2] = 307
-let ideal[3] = 444
-let ideal[4] = 579
-let ideal[5] = 716
-let ideal[6] = 852
-let ideal[7] = 989
 let measured = vector(8) - 1
 let stalls = 0
 let index = 0
@@ -103,6 +106,7 @@ while index < 8
     let stalls = stalls + 1
   end
   let measured[index] = floor(code_read + 0.5)
+  let ideal[index] = floor((input$&n + 1.5)*1024/3)
   let code_now = measured[index]
   let ideal_now = ideal[index]
   echo "code_$&n = $&code_now"
