@@ -4,8 +4,11 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/odic_sequencer_cosim.sv rtl/odic_sequencer.sv
 COSIM := build/cosim/odic_sequencer.so
+CROSSING_BENCHES := tgate_ron cdac_steps preamp_char latch_char latch_cal_loop \
+	latch_cal_startup comparator_resolve comparator_noise
+CROSSING_CORNERS := ss_cold_1v98,ss_hot_1v62,ff_cold_1v62,ff_hot_1v62,ss_cold_1v62_rc_low,ff_hot_1v98_rc_high
 
-.PHONY: all sim check test signoff clean
+.PHONY: all sim check test signoff crossings mismatch clean
 
 all: $(COSIM)
 
@@ -34,6 +37,30 @@ signoff: $(COSIM)
 	done
 
 check: test signoff
+
+# Records outside CI. A run that gives no figure still leaves its table, so every
+# simulation runs before the script, and the script fails last.
+crossings: $(COSIM)
+	rm -rf build/crossings && mkdir -p build/crossings
+	date -u +%Y-%m-%d > build/crossings/date
+	start=$$(date +%s); \
+	$(SIGNOFF) sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+		-j 4 --out build/crossings/blocks | tee build/crossings/blocks.log; \
+	echo "blocks: $$(( $$(date +%s) - start )) s"
+	start=$$(date +%s); \
+	$(SIGNOFF) sim sweeps/crossings.toml adc_codes --corner ff_hot_1v62 \
+		-j 1 --out build/crossings/adc_codes | tee build/crossings/adc_codes.log; \
+	echo "adc_codes: $$(( $$(date +%s) - start )) s"
+	python3 tools/crossings.py crossings build/crossings doc/crossings.rst
+
+mismatch: $(COSIM)
+	rm -rf build/mismatch && mkdir -p build/mismatch
+	date -u +%Y-%m-%d > build/mismatch/date
+	start=$$(date +%s); \
+	$(SIGNOFF) sim sweeps/mismatch.toml adc_codes --corner tt --samples 5 \
+		-j 4 --out build/mismatch/adc_codes | tee build/mismatch/adc_codes.log; \
+	echo "adc_codes: $$(( $$(date +%s) - start )) s"
+	python3 tools/crossings.py mismatch build/mismatch doc/crossings.rst
 
 clean:
 	rm -rf build
