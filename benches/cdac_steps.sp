@@ -87,6 +87,7 @@ set num_threads=1
 save v(top_p) v(top_n) v(sub_p) v(sub_n)
 
 set side = pos
+set top_low = 10
 foreach value 477.5 -477.5
   alterparam vin_lsb = $value
   reset
@@ -141,8 +142,14 @@ foreach value 477.5 -477.5
   echo "sub_min_v_$side = $&sub_min_v"
   echo "sub_max_v_$side = $&sub_max_v"
   echo "top_leak_mv_$side = $&leak_mv"
+  if top_min_v lt $top_low
+    set top_low = "$&top_min_v"
+  end
   set side = neg
 end
+
+* lowest top plate of both input signs
+echo "top_low_v = $top_low"
 .endc
 
 .end

@@ -29,9 +29,16 @@ def track_width(units):
     return max(0.42, 0.25 * units)
 
 
-def driver_widths(units):
-    # 4 um of pfet and 1 um of nfet give the 32-unit bit about 2 ns at ss, -40 C
-    return max(0.42, 0.125 * units), max(0.42, 0.03125 * units)
+def driver_widths(units, main):
+    # 0.125 um of pfet and 0.031 um of nfet a unit give about 2 ns at ss, -40 C. Main bits
+    # take twice the pfet so that the top plate does not undershoot as trk falls.
+    pfet_per_unit = 0.25 if main else 0.125
+    return max(0.42, pfet_per_unit * units), max(0.42, 0.03125 * units)
+
+
+def nand_width(pfet_width):
+    # 0.84 um of NAND for 4 um of pfet, so the wider pfets turn on as fast as before
+    return max(0.84, 0.21 * pfet_width)
 
 
 def wire_load(units):
@@ -44,22 +51,22 @@ def bit_lines(bit, units, plate, track_source, track_width_um):
     for index in range(units):
         lines.append(f"xc{bit}_{index} {plate} {bottom} {UNIT}")
     lines.append(tgate(f"xt{bit}", track_source, bottom, "trk", track_width_um))
-    pfet_width, nfet_width = driver_widths(units)
+    pfet_width, nfet_width = driver_widths(units, plate == "top")
     lines.append(fet(f"xp{bit}", bottom, f"pg{bit}", "vrefp", "VDDA", "pfet_01v8", pfet_width))
     lines.append(fet(f"xn{bit}", bottom, f"ng{bit}", "vrefn", "VSSA", "nfet_01v8", nfet_width))
-    lines += nand(f"xa{bit}", f"pg{bit}", "trkb", f"d{bit}")
+    lines += nand(f"xa{bit}", f"pg{bit}", "trkb", f"d{bit}", nand_width(pfet_width))
     lines += nor(f"xo{bit}", f"ng{bit}", "trk", f"d{bit}")
     lines.append(f"cw{bit} {bottom} VSSA {wire_load(units):g}f")
     lines.append("")
     return lines
 
 
-def nand(prefix, out, in_a, in_b):
+def nand(prefix, out, in_a, in_b, width):
     return [
-        fet(f"{prefix}p1", out, in_a, "VDDA", "VDDA", "pfet_01v8", 0.84),
-        fet(f"{prefix}p2", out, in_b, "VDDA", "VDDA", "pfet_01v8", 0.84),
-        fet(f"{prefix}n1", out, in_a, f"{prefix}_x", "VSSA", "nfet_01v8", 0.84),
-        fet(f"{prefix}n2", f"{prefix}_x", in_b, "VSSA", "VSSA", "nfet_01v8", 0.84),
+        fet(f"{prefix}p1", out, in_a, "VDDA", "VDDA", "pfet_01v8", width),
+        fet(f"{prefix}p2", out, in_b, "VDDA", "VDDA", "pfet_01v8", width),
+        fet(f"{prefix}n1", out, in_a, f"{prefix}_x", "VSSA", "nfet_01v8", width),
+        fet(f"{prefix}n2", f"{prefix}_x", in_b, "VSSA", "VSSA", "nfet_01v8", width),
     ]
 
 
@@ -84,11 +91,14 @@ def netlist():
         "",
         "* Every unit is its own device so that each one draws its own mismatch.",
         "* Main bits track vin and then go to vrefp (bit high) or vrefn.",
-        "* Track gates carry 0.25 um of nfet a unit, the reference drivers 0.125 um of pfet",
-        "* and 0.031 um of nfet a unit (0.42 um at least), so every bit settles about as fast",
-        "* as the 32-unit one: 2 ns R_on*C at ss, -40 C. The NAND and NOR driver gates are",
-        "* small because they drive at most 5 um of gate. Bottom-plate wire loads are",
-        "* estimates of 2 fF plus 0.25 fF a unit.",
+        "* Track gates carry 0.25 um of nfet a unit, the reference drivers 0.25 um of pfet",
+        "* (sub bits 0.125 um) and 0.031 um of nfet a unit (0.42 um at least), so every bit",
+        "* settles within about 2 ns R_on*C at ss, -40 C. The main bits' pfets are twice as",
+        "* wide as settling needs. When trk falls, the nfets pull the bits going low to vrefn",
+        "* while the pfets must hold the bits going high at vrefp, and with 0.125 um a unit the",
+        "* floating top plate fell to -0.3 V at ss, -40 C, 1.98 V. The NAND gates grow with",
+        "* their pfet (1.68 um for the MSB's 8 um), and the NOR gates drive at most 1 um of",
+        "* gate. Bottom-plate wire loads are estimates of 2 fF plus 0.25 fF a unit.",
         "",
     ]
     for bit, units in MAIN_BITS:
