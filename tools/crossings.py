@@ -56,9 +56,11 @@ class Missing(Exception):
 
 def printed(run):
     """Figures that a run's deck echoed as "name = value", the last of each name."""
-    log = run / "run.log"
-    if not log.is_file():
-        raise FileNotFoundError(f"no run log at {log}")
+    # a deck's output is run.log, a command bench's (latch_cal_loop) command.log
+    logs = [run / name for name in ("run.log", "command.log") if (run / name).is_file()]
+    if not logs:
+        raise FileNotFoundError(f"no run log under {run}")
+    log = logs[0]
     values = {}
     for line in log.read_text(errors="replace").splitlines():
         match = PRINTED.match(line.strip())
@@ -71,8 +73,6 @@ def printed(run):
 
 
 def figure(values, name):
-    if name == "top_low_v":
-        return min(figure(values, f"top_min_v_{side}") for side in ("pos", "neg"))
     if name == "top_leak_lsb":
         return max(figure(values, f"top_leak_mv_{side}") / figure(values, f"lsb_mv_{side}")
                    for side in ("pos", "neg"))
