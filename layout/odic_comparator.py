@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Layout of odic_comparator (preamplifier and latch) for sky130A, drawn with klayout.db."""
 
+import math
 import sys
 from contextlib import contextmanager
+from functools import partial
 
 import klayout.db as db
 
@@ -81,22 +83,14 @@ def mcons(x0, y0, x1, y1):
 
 # Vias, each centred on (x, y) with its landing pads
 
-def via1(x, y):
-    rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-    rect("met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-    rect("met2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+def via(level, x, y):
+    """A via from met<level> to the metal above, with the half widths of its cut and pads."""
+    cut, low, high = {1: (0.075, 0.16, 0.16), 2: (0.1, 0.185, 0.17), 3: (0.1, 0.19, 0.17)}[level]
+    for layer, half in ((f"via{level}", cut), (f"met{level}", low), (f"met{level + 1}", high)):
+        rect(layer, x - half, y - half, x + half, y + half)
 
 
-def via2(x, y):
-    rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    rect("met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
-    rect("met3", x - 0.17, y - 0.17, x + 0.17, y + 0.17)
-
-
-def via3(x, y):
-    rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    rect("met3", x - 0.19, y - 0.19, x + 0.19, y + 0.19)
-    rect("met4", x - 0.17, y - 0.17, x + 0.17, y + 0.17)
+via1, via2, via3 = (partial(via, level) for level in (1, 2, 3))
 
 
 # Devices, drawn with their pins toward -y
@@ -203,9 +197,8 @@ def resistor_implants(x0, y0, x1, y1):
 
 def stack(x, y, metals):
     """Vias at one point between the metals named, for example (1, 4)."""
-    low, high = metals
-    for via in (via1, via2, via3)[low - 1:high - 1]:
-        via(x, y)
+    for level in range(*metals):
+        via(level, x, y)
 
 
 def supply_tie(x, y, low):
@@ -216,54 +209,44 @@ def supply_tie(x, y, low):
         rect(f"met{metal}", x - 0.55, y - 0.19, x + 0.55, y + 0.19)
 
 
-# Latch devices: polarity, w, l, LVT, left pin, gate, right pin (as drawn unmirrored)
+# Latch devices: polarity, w, l, LVT, then the strips and gates from the left as drawn unmirrored
 
 DEVICES = {
     "mr_p": ("p", 1, 2, False, "VDDA", "vbp", "vbn_reset"),
-    "sdf_p": ("p", 1, 0.35, True, "src1", "f_late_n", "src2"),
-    "m3a": ("p", 1, 2, False, "VDDA", "g3", "src1"),
-    "m3b": ("p", 1, 2, False, "VDDA", "g3", "src1"),
-    "m4a": ("p", 1, 2, False, "VDDA", "g4", "src2"),
-    "m4b": ("p", 1, 2, False, "VDDA", "g4", "src2"),
     "sdc_p": ("p", 3, 0.35, True, "src1", "a_late_n", "src2"),
     "con_p": ("p", 0.42, 0.35, True, "vbn_casc", "cal_n", "casc"),
     "mr_n": ("n", 1, 1, True, "VSSA", "vbn_reset", "vbn_reset"),
-    "sdc_n": ("n", 1, 0.15, True, "src1", "a_late", "src2"),
-    "sdf_n": ("n", 0.42, 0.15, True, "src2", "f_late", "src1"),
+    "sdf_n": ("n", 0.42, 0.15, True, "src1", "f_late", "src2"),
     "con_n": ("n", 0.42, 0.15, True, "vbn_casc", "cal", "casc"),
     "coff": ("n", 0.42, 0.15, False, "casc", "cal_n", "VSSA"),
-    "saux": ("n", 0.42, 0.15, False, "g5", "saux", "g6"),
 }
+SFB_DRAINS = {"sfb1": "hg1", "sfb2": "hg2"}  # each side's S_FB drains its own side's HG
 
-# S_FB: each side's feedback switch drains its own side's high-gain node
-SFB_DRAINS = {
-    "sfb1": "hg1",
-    "sfb2": "hg2",
-}
 
-for one, five, seven, nine, eleven in (("1", "5", "7", "9", "11"), ("2", "6", "8", "10", "12")):
-    hg, g3, g5, g7, g11 = "hg" + one, "g" + str(int(one) + 2), "g" + five, "g" + seven, "g" + eleven
-    x, fb = "x" + one, "fb" + one
-    DEVICES.update({
+def half(one):
+    """One side of the latch. Three entries hold two devices on a shared strip: m7 is M5 and M7 on
+    HG, sr is S_R and M5's off switch, ssd is the S_SC dummy and M7's off switch."""
+    hg, src, other, fb, x = "hg" + one, "src" + one, "src" + str(3 - int(one)), "fb" + one, "x" + one
+    g3, g5, g7, g11 = ("g" + str(int(one) + offset) for offset in (2, 4, 6, 10))
+    o1, o2, o3, out = (name + ("n" if one == "1" else "p") for name in ("o1", "o2", "o3", "out"))
+    return {
+        "m" + g3[1:] + "a": ("p", 1, 2, False, "VDDA", g3, src),
+        "m" + g3[1:] + "b": ("p", 1, 2, False, "VDDA", g3, src),
+        "sdf_p" + one: ("p", 0.5, 0.35, True, other, "f_late_n", src),
+        "sdc_n" + one: ("n", 0.5, 0.15, True, other, "a_late", src),
+        "saux" + one: ("n", 0.42, 0.15, False, "aux_m", "saux", g5),
         "sb" + one: ("n", 0.42, 0.5, False, "vbp", "a_late", g3),
-        "off" + eleven: ("n", 0.42, 0.5, False, "VSSA", "cal_n", g11),
-        "m" + eleven: ("n", 1, 1, False, "VSSA", g11, x),
-        "m" + nine: ("n", 2, 0.5, False, x, "casc", hg),
-        "off" + five: ("n", 0.42, 0.15, False, "VSSA", "cal", g5),
-        "sr" + one: ("n", 0.42, 0.15, False, "vbn_reset", "srst", g5),
-        "m" + five: ("n", 1, 1, True, "VSSA", g5, hg),
-        "m" + seven: ("n", 1, 1, True, hg, g7, "VSSA"),
-        "off" + seven: ("n", 0.42, 0.15, False, "VSSA", "cal", g7),
-        "ssd" + one: ("n", 0.42, 0.15, False, g7, "srst_n", g7),
+        "off" + g11[1:]: ("n", 0.42, 0.5, False, "VSSA", "cal_n", g11),
+        "m" + g11[1:]: ("n", 1, 1, False, "VSSA", g11, x),
+        "m" + str(int(one) + 8): ("n", 2, 0.5, False, x, "casc", hg),
+        "sr" + one: ("n", 0.42, 0.15, False, "VSSA", "cal", g5, "srst", "vbn_reset"),
+        "m" + g7[1:]: ("n", 1, 1, True, "VSSA", g5, hg, g7, "VSSA"),
+        "ssd" + one: ("n", 0.42, 0.15, False, "VSSA", "cal", g7, "srst_n", g7),
         "ssc" + one: ("n", 0.84, 0.15, False, g7, "srst", hg),
-        "scs" + one: ("n", 0.42, 0.35, True, g11, "a_d", hg),
-        "sfb" + one: ("n", 0.42, 0.5, True, fb, "sfb", SFB_DRAINS["sfb" + one]),
-    })
-for end, hg in (("n", "hg1"), ("p", "hg2")):
-    o1, o2, o3, out = "o1" + end, "o2" + end, "o3" + end, "out" + end
-    DEVICES.update({
+        "scs" + one: ("n", 0.42, 0.35, True, hg, "a_d", g11),
+        "sfb" + one: ("n", 0.42, 0.5, True, SFB_DRAINS["sfb" + one], "sfb", fb),
         o1 + "_p": ("p", 1, 2, False, "VDDA", "vbp", o1),
-        o1 + "_n": ("n", 0.42, 4, False, "VSSA", hg, o1),
+        o1 + "_n": ("n", 0.42, 2, False, o1, hg, "VSSA"),
         o1 + "_c": ("n", 0.42, 0.15, False, o1, "cal", "VSSA"),
         o2 + "_p": ("p", 0.84, 0.15, False, "VDDA", o1, o2),
         o2 + "_n": ("n", 0.42, 0.15, False, "VSSA", o1, o2),
@@ -271,7 +254,11 @@ for end, hg in (("n", "hg1"), ("p", "hg2")):
         o3 + "_na": ("n", 0.84, 0.15, False, o3, o2, out),
         o3 + "_pb": ("p", 0.84, 0.15, False, out, "en", "VDDA"),
         o3 + "_nb": ("n", 0.84, 0.15, False, "VSSA", "en", o3),
-    })
+    }
+
+
+DEVICES |= half("1") | half("2")
+TWINS = dict(zip(half("1"), half("2")))  # each device of the left half and its mirror image
 
 # Inverters of the control logic: name, input, output, p size, n size
 INVERTERS = [
@@ -299,18 +286,8 @@ DEVICES.update({
 
 
 def width_of(name):
-    polarity, w, l, *_ = DEVICES[name]
-    return finger_width(l, 1, polarity)
-
-
-def twin(name):
-    """The other side's device of a mirrored pair."""
-    swaps = {"m3a": "m4a", "m3b": "m4b", "sb1": "sb2", "off11": "off12", "m11": "m12", "m9": "m10", "off5": "off6",
-             "sr1": "sr2", "m5": "m6", "m7": "m8", "off7": "off8", "ssd1": "ssd2", "ssc1": "ssc2", "scs1": "scs2",
-             "sfb1": "sfb2", "m1": "m2"}
-    if name in swaps:
-        return swaps[name]
-    return name.replace("o1n", "o1p").replace("o2n", "o2p").replace("o3n", "o3p")
+    polarity, w, l, lvt, *nets = DEVICES[name]
+    return finger_width(l, len(nets) // 2, polarity)
 
 
 # Rows: devices with aligned pin edges, a tap strip and supply rail on the far side
@@ -334,16 +311,17 @@ def row(entries, y, pins_up, polarity, wells=None, taps=True):
             pins.append((net, *here(x, PIN_Y), "met1"))
 
     for name, x, mirrored in entries:
-        _, w, l, lvt, left, gate, right = DEVICES[name]
+        _, w, l, lvt, *nets = DEVICES[name]
         width = width_of(name)
         with frame(x + width if mirrored else x, y, flip=pins_up, mirror=mirrored):
-            strips, gates = fingers(w, l, 1, polarity, lvt)
-            for net, strip in zip((left, right), strips):
+            strips, gates = fingers(w, l, len(nets) // 2, polarity, lvt)
+            for net, strip in zip(nets[0::2], strips):
                 if net == rail:
                     rect("met1", strip - 0.145, w, strip + 0.145, tallest + 0.6)
                 else:
                     pin(net, strip)
-            pin(gate, gates[0])
+            for net, gate in zip(nets[1::2], gates):
+                pin(net, gate)
     left_edge = min(x for _, x, _ in entries)
     right_edge = max(x + width_of(name) for name, x, _ in entries)
     with frame(0, y, flip=pins_up):
@@ -362,23 +340,18 @@ def rail_y(y, tallest, pins_up):
     return y - tallest - 0.8 if pins_up else y + tallest + 0.8
 
 
-def packed(names, start, leftward=False):
+def packed(items, start, leftward=False, width=width_of, gap=ROW_GAP):
     """Entries placed one after another from start, rightward or leftward."""
     entries, x = [], start
-    for name in names:
-        width = width_of(name)
-        if leftward:
-            x -= width
-            entries.append((name, x, False))
-            x -= ROW_GAP
-        else:
-            entries.append((name, x, False))
-            x += width + ROW_GAP
+    for item in items:
+        x -= width(item) if leftward else 0
+        entries.append((item, x, False))
+        x += -gap if leftward else width(item) + gap
     return entries
 
 
-def mirrored(entries, axis):
-    return [(twin(name), 2 * axis - x - width_of(twin(name)), True) for name, x, _ in entries]
+def mirrored(entries):
+    return [(TWINS[name], 2 * AXIS - x - width_of(TWINS[name]), True) for name, x, _ in entries]
 
 
 # Channels: one met2 track a net (or a few nets that do not overlap), met1 and met3 straps to them
@@ -386,10 +359,15 @@ def mirrored(entries, axis):
 TRACK_PITCH = 0.55
 
 
-def channel(tracks, first_y, step, pins, landings=()):
-    """tracks: lists of nets from first_y onwards. landings: (net, x, metal) met3/met4 drops onto a track."""
-    track_y = {net: first_y + step * index for index, nets in enumerate(tracks) for net in nets.split()}
-    spans = {}
+def track_ys(tracks, first_y):
+    """The y of every net's track; an empty entry leaves a track free."""
+    return {net: first_y - TRACK_PITCH * index for index, nets in enumerate(tracks) for net in nets.split()}
+
+
+def channel(tracks, first_y, pins, landings=(), symmetric=()):
+    """tracks: nets from first_y down. landings: (net, x, metal) met3/met4 drops onto a track. A net
+    in symmetric also spans its mirror image, so both halves of the latch see it alike."""
+    track_y, spans = track_ys(tracks, first_y), {}
     for net, x, y, metal in pins:
         ty = track_y[net]
         if metal == "met1":
@@ -404,8 +382,8 @@ def channel(tracks, first_y, step, pins, landings=()):
         rect("met3", x - 0.19, track_y[net] - 0.32, x + 0.19, track_y[net] + 0.32)
         spans.setdefault(net, []).append(x)
     for net, xs in spans.items():
-        ty = track_y[net]
-        rect("met2", min(xs) - 0.2, ty - 0.185, max(xs) + 0.2, ty + 0.185)
+        xs += [2 * AXIS - x for x in xs] if net in symmetric else []
+        rect("met2", min(xs) - 0.2, track_y[net] - 0.185, max(xs) + 0.2, track_y[net] + 0.185)
     return track_y
 
 
@@ -420,21 +398,34 @@ def drop(net, x, y0, y1, metal="met4"):
 AXIS = 58.5  # the latch mirrors about x = AXIS
 Y_PB = 4.0  # pin edges of the rows
 CH2_TRACKS = [
-    "hg1 hg2", "o1n o1p", "o2n o2p", "o3n o3p", "outn outp", "en", "vbp", "cal", "cal_a", "a_n", "a_d", "a_s",
-    "a_late", "a_late_n", "cal_fb", "fb_n", "fb_d", "sfb", "cal_n", "en_a", "en_b", "fire", "f_n", "f_d", "saux",
-    "f_late", "f_late_n",
+    "o1n o1p", "en", "o2n o2p", "vbp", "o3n o3p cal_a en_a", "cal", "outn outp a_s en_b", "fire a_n",
+    "cal_fb f_late_n", "f_n", "fb_n", "a_d f_d", "fb_d", "saux", "a_late_n", "a_late f_late", "sfb", "cal_n",
 ]
+# Channel 1 from the p row down. Most latch pins are on the n row, so the held and moving nodes take
+# the tracks next to it, kept apart by free tracks, and the control lines the tracks above them. A
+# track named shield_* is a narrow VSSA line from spine to spine: the one between the sources and the
+# held cascode gates keeps g11 and g12 from following src1 and src2 as the calibration settles.
 CH1_TRACKS = [
-    "pre_p pre_n", "g3 g4", "fb1 fb2", "g11 g12", "g7 g8", "g5 g6", "x1 x2", "shield", "hg1", "src1", "src2", "hg2",
-    "shield", "vbn_reset", "casc", "cal", "cal_n", "srst", "srst_n", "a_late", "a_late_n", "f_late_n", "f_late", "a_d", "sfb",
-    "saux", "vbp", "vbn_casc", "f_d", "nr_m",
+    "f_late_n", "a_late_n", "pre_p pre_n nr_m", "vbp", "g3 g4", "a_late", "cal_n", "cal", "casc", "a_d", "sfb",
+    "aux_m vbn_casc", "vbn_reset", "", "src1", "src2", "shield_a", "g11 g12 f_d", "x1 x2", "", "g5 g6", "", "hg1 hg2", "",
+    "srst_n", "srst", "", "g7 g8", "fb1 fb2",
 ]
+DOWNWARD = ["saux", "f_late"]
+SYMMETRIC = ["srst", "srst_n", "f_late_n", "a_late", "a_late_n", "a_d", "sfb", "cal", "cal_n"]
 Y_NB = Y_PB + 2.4 + (len(CH2_TRACKS) - 1) * TRACK_PITCH
 Y_NA = Y_NB + 0.84 + 2 + 1.61  # the two n rows share one tap strip
 Y_PA = Y_NA + 2.5 + (len(CH1_TRACKS) - 1) * TRACK_PITCH
-LEFT_LANES = ["hg1", "cal", "a_d", "sfb", "saux", "a_late"]
-RIGHT_LANES = ["hg2", "cal_n", "a_late_n", "f_late", "f_late_n", "vbp", "f_d"]
+LEFT_LANES = ["cal", "a_d", "sfb", "a_late"]
+RIGHT_LANES = ["cal_n", "a_late_n", "f_late_n", "vbp", "f_d"]
 LANE_PITCH = 0.7
+
+# Left half of the core n row from the axis out, and the logic columns either side of the output stages
+CORE_N = ["sdc_n1", "saux1", "ssc1", "ssd1", "scs1", "sfb1", "m7", "sr1", "m9", "m11", "off11", "sb1"]
+OUTPUTS = [(None, "o1n_c"), ("o1n_p", "o1n_n"), ("o2n_p", "o2n_n"), ("o3n_pa", "o3n_na"), ("o3n_pb", "o3n_nb")]
+LOGIC_LEFT = ["ia1", "ia2", "ia3", "ia4", "ial", "if1", "if2", "if2b", "if3", "ir1"]
+LOGIC_RIGHT = ["if4", "if5", "if6", "if7", "ir2", "ir3", "ir4", "ifl"]
+LOGIC_GAP = 0.5
+P_ENDS = 37.5  # the core p row's bias and logic devices start this far out
 
 
 def input_device(x, mirrored, src, hg, gate):
@@ -445,10 +436,15 @@ def input_device(x, mirrored, src, hg, gate):
     with frame(x + width if mirrored else x, Y_PA, mirror=mirrored):
         strips, gates = fingers(2, 0.35, 4, "p")
         rect("poly", gates[0], -0.5, gates[-1], -0.17)
-        for index, strip in enumerate(strips):
-            pins.append((hg if index % 2 else src, *here(strip, PIN_Y), "met1"))
-            if index % 2 == 0:
-                rect("li", strip - 0.085, 2, strip + 0.085, tallest + 0.7)
+        for strip in strips[::2]:
+            rect("li", strip - 0.085, 2, strip + 0.085, tallest + 0.7)
+        # The strips of each net meet on met2 over the fingers, so one strap a net goes down.
+        for net, first, bar_y in ((src, 0, 0.6), (hg, 1, 1.4)):
+            for strip in strips[first::2]:
+                via1(strip, bar_y)
+            rect("met2", strips[first] - 0.16, bar_y - 0.16, strips[-1 - first] + 0.16, bar_y + 0.16)
+            pins.append((net, *here(strips[-1 - first], PIN_Y), "met1"))
+            BARS[net] = here(strips[-1 - first], bar_y)
         pins.append((gate, *here(gates[-1], PIN_Y), "met1"))
         # The row's VDDA rail runs over this tap, so the tap stays on li with no mcon.
         tap(0, tallest + 0.6, width, tallest + 1.01, "n", mcon=False)
@@ -458,66 +454,69 @@ def input_device(x, mirrored, src, hg, gate):
 
 def latch():
     """The latch rows. Returns the pins of channel 1, those of channel 2 and the rows' extent."""
-    # control logic and output stages, as columns of a p and an n device
-    outputs = [("o1n_p", "o1n_n"), (None, "o1n_c"), ("o2n_p", "o2n_n"), ("o3n_pa", "o3n_na"), ("o3n_pb", "o3n_nb")]
-    logic = [(name + "_p", name + "_n") for name, *_ in INVERTERS if name != "isr"]  # isr sits by the NOR gate
-
-    def pitch(pair):
-        return max(width_of(name) for name in pair if name) + ROW_GAP
-
-    columns, x = [], snap(AXIS - (2 * sum(map(pitch, outputs)) + sum(map(pitch, logic)) - ROW_GAP) / 2)
-    for pair in outputs + logic:
-        columns.append((pair, x))
-        x += max(width_of(name) for name in pair if name) + ROW_GAP
-    p_row = [(p, x, False) for (p, _), x in columns if p]
-    n_row = [(n, x, False) for (_, n), x in columns]
-    out_count = len(outputs)
-    p_row += mirrored([(p, x, False) for (p, _), x in columns[:out_count] if p], AXIS)
-    n_row += mirrored([(n, x, False) for (_, n), x in columns[:out_count]], AXIS)
-    inner = columns[out_count - 1]
-    assert x <= 2 * AXIS - inner[1] - max(width_of(name) for name in inner[0] if name), "logic meets the output stage"
-    pins_pb = row(p_row, Y_PB, True, "p")
-    pins_nb = row(n_row, Y_NB, False, "n", taps=False)
-
-    # core: switches nested about the axis, M1 and M2 beside the S_DIFFMD pfet
-    saux_x = AXIS - width_of("saux") / 2
-    left = packed(["sfb1", "scs1", "ssc1", "ssd1", "off7", "m7", "m5", "sr1", "off5", "m9", "m11", "off11", "sb1"],
-                  saux_x - ROW_GAP, leftward=True)
-    ends = packed(["sdc_n", "mr_n"], left[-1][1] - ROW_GAP, leftward=True)
-    right_end = 2 * AXIS - left[-1][1] + ROW_GAP
-    n_core = [("saux", saux_x, False)] + left + mirrored(left, AXIS) + ends
-    n_core += packed(["sdf_n", "con_n", "coff", "nr_na", "nr_nb", "isr_n"], right_end)
+    # core n row: S_DIFFMD on the axis, the matched switches next to it, loads and cascode further out
+    centre = AXIS - width_of("sdf_n") / 2
+    left = packed(CORE_N, centre - ROW_GAP, leftward=True)
+    n_core = [("sdf_n", centre, False)] + left + mirrored(left) + packed(["mr_n"], left[-1][1] - ROW_GAP, True)
+    n_core += packed(["con_n", "coff", "nr_na", "nr_nb", "isr_n"], 2 * AXIS - left[-1][1] + ROW_GAP)
     pins_na = row(n_core, Y_NA, True, "n", taps=False)
+
+    # Each output stage's first gate sits right under the HG drain of S_SC, so HG drops to it
+    # through both n rows instead of running out to the logic.
+    hg = next(x + width_of(name) - 0.145 for name, x, _ in left if name == "ssc1")
+    first = snap(hg - 0.745 - DEVICES["o1n_n"][2] / 2)
+    logic = {name: (name + "_p", name + "_n") for name, *_ in INVERTERS}
+
+    def column(pair):
+        return max(width_of(name) for name in pair if name)
+
+    start = first + column(OUTPUTS[0]) + column(OUTPUTS[1]) + LOGIC_GAP
+    columns = packed(OUTPUTS + [logic[name] for name in LOGIC_LEFT], start, True, column, LOGIC_GAP)
+    cluster = columns[:len(OUTPUTS)]
+    start = 2 * AXIS - cluster[-1][1] + LOGIC_GAP
+    columns += packed([logic[name] for name in LOGIC_RIGHT], start, False, column, LOGIC_GAP)
+    p_row = [(p, x, False) for (p, _), x, _ in columns if p] + mirrored([(p, x, 0) for (p, _), x, _ in cluster if p])
+    n_row = [(n, x, False) for (_, n), x, _ in columns] + mirrored([(n, x, 0) for (_, n), x, _ in cluster])
+    pins_nb = row(n_row, Y_NB, False, "n", taps=False)
+    pins_logic = [pin for pin in row(p_row, Y_PB, True, "p") + pins_nb if not pin[0].startswith("hg")]
+    for net, x, y, _ in pins_nb:
+        if net.startswith("hg"):
+            assert any(other == net and abs(px - x) < 0.01 for other, px, *_ in pins_na), "HG misses its drop"
+            drop(net, x, y, Y_NA - VIA_Y, "met3")
+
+    # S_AUX and the narrow S_DIFFMD take their gates straight down, off channel 1
+    for pin in [pin for pin in pins_na if pin[0] in DOWNWARD]:
+        assert all(abs(px - pin[1]) >= 0.64 for _, px, _, _ in pins_nb), f"{pin[0]} meets the n logic row"
+        pins_na.remove(pin)
+        pins_logic.append(pin)
     span = [min(x for _, x, _ in n_row + n_core), max(x + width_of(name) for name, x, _ in n_row + n_core)]
     strip_tap(*span, Y_NB + 0.84 + 0.6, "p")
 
-    sdc_x = AXIS - width_of("sdc_p") / 2
+    # Core p row: S_DIFFMD on the axis, then M1 and M2, then the current sources. The bias and logic
+    # devices stand beyond the ends of the g3/g4 tracks, which their straps would cross on one side only.
+    centre = AXIS - width_of("sdc_p") / 2
+    inner = packed(["sdf_p1"], centre - ROW_GAP, leftward=True)
     m1_width = finger_width(0.35, 4, "p")
-    m1_x = sdc_x - 2.0 - m1_width
-    sources = packed(["m3b", "m3a"], m1_x - 2.0, leftward=True)
-    p_left = packed(["sdf_p", "mr_p"], sources[-1][1] - ROW_GAP, leftward=True) + sources
-    p_right = mirrored(sources, AXIS)
-    p_right += packed(["con_p", "nr_pa", "nr_pb", "isr_p"], max(x + width_of(name) for name, x, _ in p_right) + ROW_GAP)
-    wells = [(min(x for _, x, _ in p_left), sources[0][1] + width_of("m3b")),
-             (sdc_x, sdc_x + width_of("sdc_p")),
+    m1_x = inner[0][1] - 2.0 - m1_width
+    sources = packed(["m3b", "m3a"], m1_x - 2.0, leftward=True) + packed(["mr_p"], AXIS - P_ENDS, True)
+    p_right = mirrored(sources[:2] + inner) + packed(["con_p", "nr_pa", "nr_pb", "isr_p"], AXIS + P_ENDS)
+    wells = [(sources[-1][1], sources[0][1] + width_of("m3b")), (inner[0][1], 2 * AXIS - inner[0][1]),
              (2 * AXIS - sources[0][1] - width_of("m3b"), max(x + width_of(name) for name, x, _ in p_right))]
-    pins_pa = row(p_left + [("sdc_p", sdc_x, False)] + p_right, Y_PA, False, "p", wells)
+    pins_pa = row(sources + inner + [("sdc_p", centre, False)] + p_right, Y_PA, False, "p", wells)
     pins_m1 = input_device(m1_x, False, "src1", "hg1", "pre_p")
     pins_m2 = input_device(2 * AXIS - m1_x - m1_width, True, "src2", "hg2", "pre_n")
-
-    extent = (min(x for _, x, _ in n_row + n_core) - 0.5, max(x + width_of(n) for n, x, _ in n_row + n_core) + 0.5)
-    return pins_pa + pins_m1 + pins_m2 + pins_na, pins_pb + pins_nb, extent
+    return pins_pa + pins_m1 + pins_m2 + pins_na, pins_logic, (span[0] - 0.5, span[1] + 0.5)
 
 
 SPINES = {"VDDA": (1.1, 114.8), "VSSA": (3.1, 116.8)}  # x of the met4 supply spines, left and right
 
 
-def spine_tap(net, y):
-    """A met1 supply line at y between the spines of its net, tied to both."""
+def spine_tap(net, y, metal=1):
+    """A supply line at y between the spines of its net, tied to both."""
     left, right = SPINES[net]
-    rect("met1", left - 0.55, y - 0.3, right + 0.55, y + 0.3)
+    rect(f"met{metal}", left - 0.55, y - 0.3, right + 0.55, y + 0.3)
     for x in (left, right):
-        supply_tie(x, y, 1)
+        supply_tie(x, y, metal)
 
 
 def latch_wiring(pins_core, pins_logic, extent, landings):
@@ -525,34 +524,31 @@ def latch_wiring(pins_core, pins_logic, extent, landings):
     lanes = {net: extent[0] - 0.8 - index * LANE_PITCH for index, net in enumerate(LEFT_LANES)}
     lanes |= {net: extent[1] + 0.8 + index * LANE_PITCH for index, net in enumerate(RIGHT_LANES)}
     lane_landings = [(net, x, "met3") for net, x in lanes.items()]
-    low = channel(CH2_TRACKS, Y_NB - 1.5, -TRACK_PITCH, pins_logic, lane_landings)
-    high = channel(CH1_TRACKS, Y_PA - 1.0, -TRACK_PITCH, pins_core, lane_landings + landings)
+    low = channel(CH2_TRACKS, Y_NB - 1.5, pins_logic, lane_landings)
+    high = channel(CH1_TRACKS, Y_PA - 1.0, pins_core, lane_landings + landings, SYMMETRIC)
     assert min(low.values()) > Y_PB + 0.85 and min(high.values()) > Y_NA + 1.45, "a channel is too short"
     for net, x in lanes.items():
         drop(net, x, low[net], high[net], "met3")
-
-    # VSSA shields either side of the high-gain and source tracks, tied down to the shared rail at both ends
-    ground = rail_y(Y_NB, 0.84, False)
-    shields = [Y_PA - 1.0 - TRACK_PITCH * index for index, nets in enumerate(CH1_TRACKS) if nets == "shield"]
-    ends = (extent[0] - 0.8 - 7 * LANE_PITCH, extent[1] + 0.8 + 7 * LANE_PITCH)
-    for x in ends:
-        drop("VSSA", x, ground, max(shields), "met3")
-        if min(abs(x - spine) for spine in SPINES["VSSA"]) > 1:
-            stack(x, ground, (1, 3))  # else the lane lands on the spine's own tie
-        for y in shields:
-            via2(x, y)
-    for y in shields:
-        rect("met2", ends[0] - 0.2, y - 0.185, ends[1] + 0.2, y + 0.185)
+    for net, y in high.items():
+        if net.startswith("shield"):
+            left, right = SPINES["VSSA"]
+            rect("met2", left - 0.55, y - 0.08, right + 0.55, y + 0.08)  # narrow: clear of the vias beside it
+            for x in (left, right):
+                supply_tie(x, y, 2)
     spine_tap("VDDA", rail_y(Y_PB, 1, True))
     spine_tap("VSSA", rail_y(Y_NB, 0.84, False))
     spine_tap("VDDA", rail_y(Y_PA, 3, False))
     return low, high
 
 
-# Capacitors of the latch: pairs side by side on the axis, each lane a met4 drop to channel 1
+# Capacitors of the latch: pairs side by side on the axis, each plate a met4 drop to channel 1
 
-Y_MIM = Y_PA + 6.5
-VSSA_LINE = Y_PA + 4.8  # met2 under the capacitor column, for the grounded plates
+Y_MIM = Y_PA + 7.5
+VSSA_LINE = Y_PA + 4.45  # met2 under the capacitor column, for the grounded plates and the shields
+SHIELD = 15.7  # VSSA drops outside C_FB, from the axis
+SIDE_SHIFT = 2.415  # C_R's bottom plate tabs, from the axis
+DROP_PITCH = 1.4  # the drops run side by side for tens of um
+BARS = {}  # where the strips of M1 and M2 meet, by net
 
 
 def mim_pair(y, w, gap, shared):
@@ -566,52 +562,71 @@ def mim_pair(y, w, gap, shared):
     return boxes
 
 
-def top_lane(box, x, net):
-    """From a top plate out to a drop at x, sideways when the plate does not reach x."""
-    x0, y0, x1, y1 = box
-    middle = (y0 + y1) / 2
-    if not x0 < x < x1:
-        rect("met4", min(x - 0.2, x0 + 0.5), middle - 0.4, max(x + 0.2, x1 - 0.5), middle + 0.4)
-        return (net, x, middle)
-    return (net, x, y0 + 0.5)
-
-
 def bottom_lane(box, x, net):
     """A tab of the bottom plate below the capacitor, with a via up to a drop at x."""
-    x0, y0, x1, y1 = box
-    rect("met3", x - 0.3, y0 - 0.9, x + 0.3, y0)
-    via3(x, y0 - 0.55)
-    return (net, x, y0 - 0.55)
+    rect("met3", x - 0.3, box[1] - 0.9, x + 0.3, box[1])
+    via3(x, box[1] - 0.55)
+    return (net, x, box[1] - 0.55)
 
 
-def capacitors():
-    """The latch's capacitor pairs. Returns the drops as (net, x, top y), left side first.
+def crossing(box, net, y):
+    """A bottom plate's tab carried across the axis on met3 at y, down to the net's bar over M1 or M2."""
+    x, bar_y = BARS[net]
+    tab = bottom_lane(box, AXIS + math.copysign(SIDE_SHIFT, AXIS - x), net)
+    drop(net, tab[1], y, tab[2])
+    for end in (tab[1], x):
+        via3(end, y)
+    rect("met3", min(tab[1], x) - 0.19, y - 0.19, max(tab[1], x) + 0.19, y + 0.19)
+    drop(net, x, bar_y, y)
+    stack(x, bar_y, (2, 4))
+    rect("met3", x - 0.19, bar_y - 0.32, x + 0.19, bar_y + 0.32)
 
-    Each drop lands on its channel 1 track between the met3 straps that rise there from the
-    switches, so the x of every drop is picked by hand against the row below.
-    """
+
+def capacitors(pins):
+    """The latch's capacitor pairs, each just wide enough to cover its drops, which land from the axis
+    out where no other N strap rises past their tracks. Returns the drops as (net, x, top y)."""
+    track_y = track_ys(CH1_TRACKS, Y_PA - 1.0)
+
+    def free(net, x):
+        # own straps are met exactly or 0.45 off, so that the vias neither overlap nor crowd
+        return all(abs(px - x) >= 0.66 if other != net else abs(px - x) < 1e-6 or abs(px - x) >= 0.45
+                   for other, px, py, metal in pins if metal == "met3" and track_y[other] > track_y[net] - 0.8)
+
+    sides = (("g5", "hg1", "g7", "g11", "g3", "fb1"), ("g6", "hg2", "g8", "g12", "g4", "fb2"))
+    offsets, floor, caps = {"hg1": AXIS - BARS["hg1"][0]}, 1.0, []
+    for width, nets, y in ((3, ["g5"], Y_MIM), (4, ["g7"], Y_MIM + 6), (10, ["g11"], Y_MIM + 13),
+                           (14, ["g3", "fb1"], Y_MIM + 26)):
+        for net in nets:
+            other = sides[1][sides[0].index(net)]
+            while not (free(net, AXIS - floor) and free(other, AXIS + floor)
+                       and all(abs(floor - taken) >= DROP_PITCH for taken in offsets.values())):
+                floor = snap(floor + GRID)
+            offsets[net] = floor
+        inner = max(1.0, floor + 0.3 - width)
+        assert inner + width < SHIELD - 0.5, "a capacitor meets the shields"
+        caps.append(mim_pair(y, width, 2 * inner, width in (4, 10)))
+        floor = max(floor + DROP_PITCH, inner + width + 0.5)
+    cr, ch7, ch11, cfb = caps
     drops = []
-    cr = mim_pair(Y_MIM, 3, 2.0, False)
-    ch7 = mim_pair(Y_MIM + 6, 4, 2.0, True)
-    ch11 = mim_pair(Y_MIM + 13, 5, 2.0, True)
-    cfb = mim_pair(Y_MIM + 21, 14, 2.0, False)
-    for side, sign in ((0, -1), (1, 1)):
-        g5, hg, g7, g11, g3, fb = (("g5", "hg2", "g7", "g11", "g3", "fb1"), ("g6", "hg1", "g8", "g12", "g4", "fb2"))[side]
-        drops += [
-            top_lane(cr[side], AXIS + sign * 1.6, g5),
-            bottom_lane(cr[side], AXIS + sign * 2.415, hg),
-            top_lane(ch7[side], AXIS + sign * 6.4, g7),
-            top_lane(ch11[side], AXIS + sign * 7.2, g11),
-            top_lane(cfb[side], AXIS + sign * 10.0, g3),
-            bottom_lane(cfb[side], AXIS + sign * 12.0, fb),
-        ]
+    for (g5, hg, g7, g11, g3, fb), side, sign, jog in zip(sides, (0, 1), (-1, 1), (Y_PA + 5.2, Y_PA + 5.9)):
+        crossing(cr[1 - side], hg, jog)
+        at = dict(zip(sides[side], (AXIS + sign * offsets[net] for net in sides[0])))
+        drops += [(g5, at[g5], cr[side][1] + 0.5), (g7, at[g7], ch7[side][1] + 0.5),
+                  (g11, at[g11], ch11[side][1] + 0.5), (g3, at[g3], cfb[side][1] + 0.5),
+                  bottom_lane(cfb[side], at[fb], fb)]
+
     # grounded plates: one drop down the axis to the line under the column
     for y0 in (ch7[0][1], ch11[0][1]):
         rect("met3", AXIS - 0.3, y0 - 0.9, AXIS + 0.3, y0)
         via3(AXIS, y0 - 0.55)
     drop("VSSA", AXIS, VSSA_LINE, ch11[0][1] - 0.55)
-    stack(AXIS, VSSA_LINE, (2, 4))
-    rect("met3", AXIS - 0.32, VSSA_LINE - 0.19, AXIS + 0.32, VSSA_LINE + 0.19)
+
+    # shields between C_FB and the preamplifier's outputs, which swing with the input
+    for x in (AXIS, AXIS - SHIELD, AXIS + SHIELD):
+        stack(x, VSSA_LINE, (2, 4))
+        rect("met3", x - 0.32, VSSA_LINE - 0.19, x + 0.32, VSSA_LINE + 0.19)
+        if x != AXIS:
+            drop("VSSA", x, VSSA_LINE, cfb[0][3])
     return drops
 
 
@@ -653,21 +668,17 @@ def pair_block():
     width = finger_width(PAIR_L, len(ROW_TWO), "p")
     spans = {}
 
-    def track(net, y, x):
-        spans.setdefault((net, y), []).append(x)
+    def strap(net, x, y, ty):
+        rect("met1", x - 0.145, min(y, ty - 0.16), x + 0.145, max(y, ty + 0.16))
+        via1(x, ty)
+        spans.setdefault((net, ty), []).append(x)
 
     for name, (gates, strips, flip) in {"one": (ROW_ONE, STRIPS_ONE, False), "two": (ROW_TWO, STRIPS_TWO, True)}.items():
         gate_pins, strip_pins = pair_row(gates, strips, flip)
         for net, x, y in gate_pins:
-            ty = GATE_TRACKS[name, net]
-            rect("met1", x - 0.145, min(y, ty - 0.16), x + 0.145, max(y, ty + 0.16))
-            via1(x, ty)
-            track(net, ty, x)
+            strap(net, x, y, GATE_TRACKS[name, net])
         for net, x, y in strip_pins:
-            ty = (BOTTOM_TRACKS if flip else TOP_TRACKS)[net]
-            rect("met1", x - 0.145, min(y, ty - 0.16), x + 0.145, max(y, ty + 0.16))
-            via1(x, ty)
-            track(net, ty, x)
+            strap(net, x, y, (BOTTOM_TRACKS if flip else TOP_TRACKS)[net])
 
     # the pair's own well, tied to the tail through a guard ring
     guard_ring(-0.6, -16.6, width + 0.6, PAIR_W + 4.3, "n", mcon=False)
@@ -677,7 +688,7 @@ def pair_block():
         mcons(x - 0.15, y_tap - 0.15, x + 0.15, y_tap + 0.15)
         rect("met1", x - 0.16, min(y_tap, y_track) - 0.2, x + 0.16, max(y_tap, y_track) + 0.2)
         via1(x, y_track)
-        track("tail", y_track, x)
+        spans.setdefault(("tail", y_track), []).append(x)
 
     # tail: six vbp units sharing a diffusion, sources out, drains to the tail
     tail_width = finger_width(2, 6, "p")
@@ -696,12 +707,9 @@ def pair_block():
         rect("met1", -0.3, 1.5, tail_width + 0.3, 2.1)
         rect("nwell", -0.48, -0.18, tail_width + 0.48, 2.19)
     for net, x, y in straps:
-        ty = TOP_TRACKS[net]
-        rect("met1", x - 0.145, ty - 0.16, x + 0.145, y)
-        via1(x, ty)
-        track(net, ty, x)
+        strap(net, x, y, TOP_TRACKS[net])
     vbp_end = (-2.7, TOP_TRACKS["vbp"])
-    track("vbp", TOP_TRACKS["vbp"], vbp_end[0])
+    spans[("vbp", vbp_end[1])].append(vbp_end[0])
     stack(*vbp_end, (2, 4))
     rect("met3", vbp_end[0] - 0.32, vbp_end[1] - 0.19, vbp_end[0] + 0.32, vbp_end[1] + 0.19)
 
@@ -759,10 +767,10 @@ def loads():
 
 # Preamplifier placement: loads, pair and C_L in a line above the capacitor column
 
-PAIR_X, PAIR_Y = 59.6, 102.5  # origin of the upright pair drawing, turned clockwise
+PAIR_X, PAIR_Y = 59.6, 101.5  # origin of the upright pair drawing, turned clockwise
 LOADS_X = 4.0
 PRE_DROPS = {"pre_p": AXIS - 17, "pre_n": AXIS + 17}
-CL_X, CL_Y = 88.0, 93.0
+CL_X, CL_Y = 88.0, 92.0
 
 
 def preamp():
@@ -802,12 +810,12 @@ def preamp():
 
 # Assembly
 
-TOP_Y = 107.6
+TOP_Y = 106.6
 
 
 def comparator():
     core, logic, extent = latch()
-    mim_drops = capacitors()
+    mim_drops = capacitors(core)
     pre_drops, vbp, rail = preamp()
     drops = mim_drops + [(net, x, y) for net, (x, y) in pre_drops.items()]
     low, high = latch_wiring(core, logic, extent, [(net, x, "met4") for net, x, _ in drops])
@@ -825,8 +833,7 @@ def comparator():
         for x in xs:
             rect("met4", x - 0.5, 0.5, x + 0.5, TOP_Y)
         label("met4", net, xs[0], TOP_Y - 1)
-    rect("met2", AXIS - 0.3, VSSA_LINE - 0.2, SPINES["VSSA"][1] + 0.55, VSSA_LINE + 0.2)
-    supply_tie(SPINES["VSSA"][1], VSSA_LINE, 2)
+    spine_tap("VSSA", VSSA_LINE, 2)
     rail_top = TOP_Y - 1.4
     stack(rail[0], rail_top, (1, 4))
     rect("met3", rail[0] - 0.5, rail_top - 0.19, rail[0] + 0.5, rail_top + 0.19)

@@ -15,11 +15,14 @@ xm2 hg2 inn src2 src2 sky130_fd_pr__pfet_01v8 w=8 l=0.35 nf=1 ad=2.32 as=2.32 pd
 * S_DIFFMD, LVT so that one device of each pair conducts over the whole SRC range. The
 * wide pair closes only in calibration, where its drop carries the offset current and is left
 * as offset; the narrow pair closes at every decision, where a wide one would pull SRC down
-* and upset the held loads.
-xsdc_n src1 a_late src2 VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* and upset the held loads. Each pair has one device on the layout's axis, and the other is
+* split into two halves, one either side of it, so both stay mirror-symmetric.
+xsdc_n1 src1 a_late src2 VSSA sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsdc_n2 src1 a_late src2 VSSA sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsdc_p src1 a_late_n src2 VDDA sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsdf_n src1 f_late src2 VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsdf_p src1 f_late_n src2 VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsdf_p1 src1 f_late_n src2 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsdf_p2 src1 f_late_n src2 VDDA sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * regenerative loads M5-M6, LVT so that the reset HG sits 0.15 V under the output trip at ss cold
 xm5 hg1 g5 VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -36,9 +39,13 @@ xmr_p vbn_reset vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.
 xmr_n vbn_reset vbn_reset VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reset switches S_R, S_AUX, S_SC
+* S_AUX is two minimum switches in series, one in each half of the layout, so each side takes
+* the charge of one switch as they open; in series their R_on is twice that of one, and the
+* reset window still equalises g5 and g6 (latch_char)
 xsr1 g5 srst vbn_reset VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsr2 g6 srst vbn_reset VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsaux g5 saux g6 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsaux1 g5 saux aux_m VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsaux2 aux_m saux g6 VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xssc1 g7 srst hg1 VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xssc2 g8 srst hg2 VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
@@ -61,8 +68,11 @@ xm9 hg1 casc x1 VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4
 xm10 hg2 casc x2 VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm11 x1 g11 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm12 x2 g12 VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xch11 g11 VSSA sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xch12 g12 VSSA sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* 10 x 10 um holds: the calibration must settle to one state from C_FB forced to either rail;
+* HG, SRC and FB end up to 0.19 V apart between those starts, and they couple into these gates
+* through about 0.5 fF of wiring while the gates hold
+xch11 g11 VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xch12 g12 VSSA sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * S_CSCD, LVT for headroom at ss cold, L=0.35 against leakage while the gates hold
 xscs1 hg1 a_d g11 VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -89,11 +99,12 @@ xsb1 g3 a_late vbp VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.1
 xsb2 g4 a_late vbp VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * output stage: a vbp unit pulls up against a long regular nfet, so the trip is V_GS of that
-* nfet at 0.5 uA; L=4 lifts it 0.15 V clear of the reset HG at ss cold
+* nfet at 0.5 uA; L=2 keeps it 0.16 V clear of the reset HG at ss cold (0.19 V at ff hot)
+* and keeps the gate load on HG small
 xo1p_p o1p vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xo1p_n o1p hg2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xo1p_n o1p hg2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xo1n_p o1n vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xo1n_n o1n hg1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xo1n_n o1n hg1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * HG rests near the trip in calibration, so the first stage is held low there to keep the
 * inverters after it out of their crossover current
 xo1p_c o1p cal VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
