@@ -68,7 +68,7 @@ set gain_v = "$&gain_lf"
 noise v(outp,outn) vd dec 20 1k 10g 1
 setplot noise2
 let vn_in_uv = onoise_total/$gain_v*1e6
-let vn_res_sq = onoise_total_r.xdut.xrp1.rbody^2 + onoise_total_r.xdut.xrp2.rbody^2 + onoise_total_r.xdut.xrp3.rbody^2 + onoise_total_r.xdut.xrp4.rbody^2 + onoise_total_r.xdut.xrn1.rbody^2 + onoise_total_r.xdut.xrn2.rbody^2 + onoise_total_r.xdut.xrn3.rbody^2 + onoise_total_r.xdut.xrn4.rbody^2
+let vn_res_sq = onoise_total_r.xdut.xrp1.x0.rbody^2 + onoise_total_r.xdut.xrp1.x0.rhead^2 + onoise_total_r.xdut.xrp2.x0.rbody^2 + onoise_total_r.xdut.xrp2.x0.rhead^2 + onoise_total_r.xdut.xrp3.x0.rbody^2 + onoise_total_r.xdut.xrp3.x0.rhead^2 + onoise_total_r.xdut.xrp4.x0.rbody^2 + onoise_total_r.xdut.xrp4.x0.rhead^2 + onoise_total_r.xdut.xrn1.x0.rbody^2 + onoise_total_r.xdut.xrn1.x0.rhead^2 + onoise_total_r.xdut.xrn2.x0.rbody^2 + onoise_total_r.xdut.xrn2.x0.rhead^2 + onoise_total_r.xdut.xrn3.x0.rbody^2 + onoise_total_r.xdut.xrn3.x0.rhead^2 + onoise_total_r.xdut.xrn4.x0.rbody^2 + onoise_total_r.xdut.xrn4.x0.rhead^2
 let vn_res_uv = sqrt(vn_res_sq)/$gain_v*1e6
 echo "vn_in_uv = $&vn_in_uv"
 echo "vn_res_uv = $&vn_res_uv"
