@@ -20,17 +20,27 @@ LVT sub-node switches leak
 The sub-node switches were first LVT for a low R_on. ``cdac_steps`` at
 ff_hot showed about seven times the leakage of regular-Vt devices of the
 same size. They still pass the 0.25 LSB budget over a conversion, so they
-stay LVT for now, and the leakage crossing at ff, 85 C, 1.62 V is on the
-pending list.
+stay LVT. At the leakiest crossing (ff, 85 C, 1.62 V) the drift is 0.06 LSB
+and ``adc_codes`` gets all eight codes exact out to codes 3 and 1020 (Crossings
+and mismatch, Results).
 
 Top plate dips when tracking stops
 ----------------------------------
 
 An early ``adc_codes`` run at ss_cold showed the top plates dipping to
 -0.13 V at the falling edge of ``trk``, when the bottom plates leave the
-inputs. That is inside the -0.2 V bound that the bench checks, so no
-change was made for it. The sign-off run of the results table gives
--0.074 V at ss_cold.
+inputs. That was inside the -0.2 V bound that the testbench holds, so no
+change was made for it then. At the crossing of ss, -40 C and 1.98 V the
+same edge took the top plates to -0.295 V in ``cdac_steps`` and to
+-0.236 V in ``adc_codes``, which voided that run although its codes were
+right. The main bits going low reach VREFN through their nfet drivers
+before the 0.125 um a unit pfet drivers can hold the other bits at VREFP,
+and the floating top plate undershoots. The main bits' pfet drivers are now
+0.25 um a unit (8 um for the MSB, whose NAND gate grew to 1.68 um), which
+gives -0.081 V in ``cdac_steps`` and -0.058 V in ``adc_codes`` there. The
+cost is a higher rise on the opposite edge, 1.737 V at ss, 85 C, 1.62 V,
+83 mV under the VDDA + 0.2 V bound. ``signoff/cdac_crossing.toml`` keeps
+the crossing as a row of its own.
 
 Preamplifier tail out of headroom
 ---------------------------------
@@ -69,7 +79,10 @@ Reset window short at ss_cold
 
 ``latch_char`` gave a 119 mV window between the reset level and the output
 stage's trip point at ss_cold, under the 150 mV that the design keeps. The
-trip nfet is now L = 4 um, which lifts the trip point.
+trip nfet went to L = 4 um, which lifts the trip point. When the comparator
+was drawn, that nfet's gate was a large load on the high-gain node, so it is
+now L = 2 um; ``latch_char`` gives a 191 mV window at ss_cold and 201 mV at
+ff_hot with it.
 
 Bench vectors lost between analyses
 -----------------------------------
@@ -101,3 +114,65 @@ adc_codes --corner tt`` wrote gives 17.53 uW as it is and 17.51 uW with
 ``method=gear`` added to its options, with the same codes. The power row
 keeps the faster trapezoidal run, but any plot of a current or of a settling
 edge is taken from a run with ``method=gear``.
+
+Drawn comparator slow and offset
+--------------------------------
+
+The first drawing of the comparator passed DRC and LVS, but its extracted
+netlist took 274.7 ns and 82.6 ns to resolve 1.5 mV after a full-scale
+decision of either sign at ss_cold, against 29.8 ns and 27.8 ns for the
+schematic and the 60 ns limit. Two probes on copies of the extracted deck
+split the causes. With every coupling capacitor between two signal nets
+moved to ground, both signs took about 55 ns, so the unequal coupling of the
+two halves left an offset that the 1.5 mV input had to overcome, and the
+wire load alone nearly doubled the decision time. Taking away the wiring of
+one net pair at a time pointed at the high-gain nodes, which ran 53 um to
+the output stages in the far logic row, at src1 and src2, which ran 72 um
+side by side with 8.9 fF between them, and at g7 and g8, whose steps at
+``fire`` differed between the halves.
+
+The latch is drawn again about its axis: S_DIFFMD stands on the axis, with
+the device of each pair that had no mirror image split into two halves
+either side of it (the narrow nfet and the wide pfet of S_DIFFMD, and S_AUX
+as two switches in series), and each matched switch next to its twin. The
+channel tracks that both halves use span both halves alike. Each output
+stage's first gate sits under the high-gain drain of S_SC, so the high-gain
+node drops to it through the rows instead of running out to the logic, and
+that gate is shorter (see the reset window above). ``signoff run
+signoff/comparator.toml`` gives 43.3 ns at ss_cold on the extracted cell.
+
+Held cascode gates follow the loop
+----------------------------------
+
+With the comparator drawn again, ``latch_cal_startup`` on the extracted
+cell gave a 2.23 mV spread of the held M3 and M4 gates at ff_hot, against
+the 1 mV limit (0.79 mV at tt and 0.76 mV at ss_cold; the schematic gives
+0.15 mV). Which rail C_FB and the M3 gate start from sets the charge on the
+floating M3 gate, and so where HG, SRC and FB settle: 0.19 V apart between
+the starts, against 0.10 V on the schematic. g11 and g12 hold through that
+second half of the calibration, and 0.6 fF of wiring from src1, fb1 and hg1
+moved g11 by about 1.2 mV between the starts, which the loop then cancels with
+the M3 gate. On a copy of the extracted deck, taking those capacitors away
+gave 0.24 mV, and 10 x 10 um holds instead of 6 x 6 um alone gave 1.1 mV.
+
+A narrow VSSA line now runs in the free channel track between the source
+tracks and the g11/g12 track, which takes the coupling from src1 from 0.23
+to 0.08 fF, and the holds are 10 x 10 um. ``latch_cal_startup`` gives
+0.36, 0.37 and 0.82 mV at tt, ss_cold and ff_hot. The bigger holds move the
+latch's residual offset against its 20 mV test offset in ``latch_char``
+(schematic) at ff_hot from -0.69 mV at 6 x 6 um to -1.06, -1.31 and
+-1.44 mV at 8, 10 and 12 um, past the 1 mV latch budget of the
+architecture; that miss stays in ``signoff/pending``. The ``comparator_offset``
+row, which holds that residual with mismatch, stays at -4.01 to 3.73 mV
+against ±12 mV.
+
+Preamplifier noise bench lost its resistor terms
+------------------------------------------------
+
+After the preamplifier's loads became the kit's res_high_po_0p35 devices,
+``preamp_char`` ended in an ngspice error: it summed the noise of resistor
+instances that the kit's subcircuit names differently (``x0.rbody`` and
+``x0.rhead`` inside each load), so the vectors did not exist. The bench
+now sums those terms, and gives 76.6 uV of the 129.9 uV input-referred
+noise at tt from the loads.
+

@@ -106,7 +106,7 @@ def crossings(run_dir, missing):
             row.append(cell(values, name, decimals, missing))
         rows.append(row)
     date = (run_dir / "date").read_text().strip()
-    lines = [f"Run of {date}, schematic, nominal devices.", ""]
+    lines = [f"Run of {date}, nominal devices, the comparator extracted from its layout.", ""]
     lines += list_table(["Figure", "Limit"] + [f"``{corner}``" for corner in CROSSINGS],
                         rows, [30, 10] + [10] * len(CROSSINGS))
 
@@ -146,7 +146,7 @@ def mismatch(run_dir, missing):
                     + [cell(values, f"code_{index}", 0, missing) for index in range(1, 9)]
                     + [cell(values, "code_error_lsb", 0, missing)])
     date = (run_dir / "date").read_text().strip()
-    lines = [f"Run of {date} at ``tt``, schematic. The ideal code heads each column.", ""]
+    lines = [f"Run of {date} at ``tt``, the comparator extracted from its layout. The ideal code heads each column.", ""]
     lines += list_table(["Run", "Seed"] + ideals + ["Error (LSB)"], rows, [12, 6] + [7] * 8 + [10])
     return lines
 
