@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first circuit was designed, with its
-cause and the fix now in the design. Figures come from the design benches
+Each entry is a failure met while the circuit was designed and the comparator
+drawn, with its cause and the fix now in the design. Figures come from the design benches
 named, at the corner given.
 
 Bridge capacitor rounded
