@@ -511,10 +511,10 @@ def latch():
 SPINES = {"VDDA": (1.1, 114.8), "VSSA": (3.1, 116.8)}  # x of the met4 supply spines, left and right
 
 
-def spine_tap(net, y, metal=1):
-    """A supply line at y between the spines of its net, tied to both."""
+def spine_tap(net, y, metal=1, half=0.3):
+    """A supply line at y between the spines of its net, tied to both; half is half its width."""
     left, right = SPINES[net]
-    rect(f"met{metal}", left - 0.55, y - 0.3, right + 0.55, y + 0.3)
+    rect(f"met{metal}", left - 0.55, y - half, right + 0.55, y + half)
     for x in (left, right):
         supply_tie(x, y, metal)
 
@@ -531,10 +531,7 @@ def latch_wiring(pins_core, pins_logic, extent, landings):
         drop(net, x, low[net], high[net], "met3")
     for net, y in high.items():
         if net.startswith("shield"):
-            left, right = SPINES["VSSA"]
-            rect("met2", left - 0.55, y - 0.08, right + 0.55, y + 0.08)  # narrow: clear of the vias beside it
-            for x in (left, right):
-                supply_tie(x, y, 2)
+            spine_tap("VSSA", y, 2, half=0.08)  # narrow: clear of the vias beside it
     spine_tap("VDDA", rail_y(Y_PB, 1, True))
     spine_tap("VSSA", rail_y(Y_NB, 0.84, False))
     spine_tap("VDDA", rail_y(Y_PA, 3, False))
