@@ -50,7 +50,7 @@ check: test signoff
 
 # Records outside CI. A run that gives no figure still leaves its table, so every
 # simulation runs before the script, and the script fails last.
-crossings: $(COSIM)
+crossings: $(COSIM) layout
 	rm -rf build/crossings && mkdir -p build/crossings
 	date -u +%Y-%m-%d > build/crossings/date
 	start=$$(date +%s); \
@@ -63,7 +63,7 @@ crossings: $(COSIM)
 	echo "adc_codes: $$(( $$(date +%s) - start )) s"
 	python3 tools/crossings.py crossings build/crossings doc/crossings.rst
 
-mismatch: $(COSIM)
+mismatch: $(COSIM) layout
 	rm -rf build/mismatch && mkdir -p build/mismatch
 	date -u +%Y-%m-%d > build/mismatch/date
 	start=$$(date +%s); \
