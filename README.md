@@ -54,7 +54,7 @@ their schematics, the DAC with estimated wire loads. The last column says
 which comparator each row ran on. signoff prints these rows as "met on the
 schematic" because the decks also hold schematic cells (the bias and the
 input buffers); each run's `cells.spice` holds the extracted comparator.
-CI took 565 s in all, 524 s of it for `signoff/odic.toml`.
+CI took 635 s in all, 591 s of it for `signoff/odic.toml`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Comparator | Status |
 |---|---|---|---|---|---|---|
