@@ -176,3 +176,23 @@ instances that the kit's subcircuit names differently (``x0.rbody`` and
 now sums those terms, and gives 76.6 uV of the 129.9 uV input-referred
 noise at tt from the loads.
 
+
+Preamplifier slow out of the first comparison
+---------------------------------------------
+
+``dac_settling`` on the extracted comparator gave a residue of 0.134 LSB at
+the fire instant of the bit-8 trial at ss_cold, against the 0.1 LSB that
+the design holds (0.061 at tt, 0.022 at ff_hot). The schematic gives
+0.019 LSB there. The bit-9 trial leaves the preamplifier clipped at about
+±380 mV, and it has the 125 ns of the next A phase to come back. Extraction
+adds about 38 fF of wiring to each preamplifier output (13 fF to VSSA, 12 fF
+to the tail and 4 fF between them) on top of the 105 fF that C_L was sized
+for, so the output pole went from 15 to 20 ns at ss_cold. The top plates
+had settled to within 0.002 LSB by then, so the bit drivers were not the
+cause.
+
+C_L is now 5 x 5 um instead of 6 x 6 um, which gives the wiring back.
+``dac_settling`` gives 0.047 LSB at ss_cold, ``comparator_noise`` at ff_hot
+goes from 193.7 to 195.0 uV rms, and ``comparator_resolve`` from 43.3 to
+41.1 ns at ss_cold. A tail of 8 units with shorter loads would have given
+more margin for 1 uA more and less tail headroom at ss cold.

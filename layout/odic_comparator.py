@@ -768,6 +768,7 @@ PAIR_X, PAIR_Y = 59.6, 101.5  # origin of the upright pair drawing, turned clock
 LOADS_X = 4.0
 PRE_DROPS = {"pre_p": AXIS - 17, "pre_n": AXIS + 17}
 CL_X, CL_Y = 88.0, 92.0
+CL_SIZE = 5.0
 
 
 def preamp():
@@ -786,9 +787,9 @@ def preamp():
     # C_L side by side on a shared grounded plate
     caps = [(CL_X, CL_Y), (CL_X + 8, CL_Y)]
     for x, y in caps:
-        mim(x, y, 6, 6)
-    rect("met3", CL_X + 5.8, CL_Y - 0.2, CL_X + 8.2, CL_Y + 6.2)
-    rect("met3", CL_X + 14, CL_Y + 2.7, SPINES["VSSA"][1] + 0.55, CL_Y + 3.3)
+        mim(x, y, CL_SIZE, CL_SIZE)
+    rect("met3", CL_X + CL_SIZE - 0.2, CL_Y - 0.2, CL_X + 8.2, CL_Y + CL_SIZE + 0.2)
+    rect("met3", CL_X + 8 + CL_SIZE, CL_Y + 2.7, SPINES["VSSA"][1] + 0.55, CL_Y + 3.3)
     supply_tie(SPINES["VSSA"][1], CL_Y + 3.0, 3)
 
     # the output lines: from the loads' exits, past both drops, to the C_L plates

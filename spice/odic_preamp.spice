@@ -41,9 +41,10 @@ xrn3 rn2 rn3 VSSA sky130_fd_pr__res_high_po_0p35 l=30
 xrn4 rn3 VSSA VSSA sky130_fd_pr__res_high_po_0p35 l=30
 
 * C_L
-* 6 x 6 um MIM brings each output to about 105 fF: tau 13 ns at tt and 15 ns at
-* ss cold, with the input-referred noise under 200 uV rms at every corner.
-xcp outp VSSA sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xcn outn VSSA sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+* 5 x 5 um MIM: with the drawn wiring (about 38 fF on each output) tau is about 17 ns
+* at ss cold, so the preamplifier recovers from its clipped first comparison within
+* the A phase. The noise stays under 200 uV rms at every corner.
+xcp outp VSSA sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xcn outn VSSA sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 .ends odic_preamp
