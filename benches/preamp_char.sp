@@ -1,6 +1,5 @@
 * preamp_char: odic_preamp gain, bandwidth, operating point, noise and recovery
 
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/odic_preamp.spice
 
 * supplies, the bias diode on its own so the DUT supply reads the tail alone

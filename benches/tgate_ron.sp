@@ -1,6 +1,5 @@
 * tgate_ron: odic_tgate on-resistance over the input range, unit and largest gate
 
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../spice/odic_tgate.spice
 
 .param vdd=1.8
