@@ -6,13 +6,15 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/odic_sequencer_cosim.sv rtl/odic_sequencer.sv
 COSIM := build/cosim/odic_sequencer.so
 LAYOUT := build/gds/odic_comparator.gds
+MODEL_BENCH := build/model/odic_model_bench
+MODEL_SOURCES := model/odic_model_bench.sv model/odic_adc_top.sv model/odic_adc_model.sv rtl/odic_sequencer.sv
 CROSSING_BENCHES := tgate_ron cdac_steps preamp_char latch_char latch_cal_loop \
 	latch_cal_startup comparator_resolve comparator_noise
 CROSSING_CORNERS := ss_cold_1v98,ss_hot_1v62,ff_cold_1v62,ff_hot_1v62,ss_cold_1v62_rc_low,ff_hot_1v98_rc_high
 
-.PHONY: all layout layout-png sim check test signoff crossings mismatch clean
+.PHONY: all layout layout-png sim model check test signoff crossings mismatch model-seeds clean
 
-all: $(COSIM) layout
+all: $(COSIM) layout $(MODEL_BENCH)
 
 # vlnggen names its library after a .v source and finds none among .sv
 # files, so the library comes out as ".so" and is renamed here.
@@ -23,6 +25,13 @@ $(COSIM): $(RTL)
 		|| { cat vlnggen.log; exit 1; }
 	test -f build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
+
+# The sequencer is listed last, so that it takes the model's timescale.
+$(MODEL_BENCH): $(MODEL_SOURCES)
+	rm -rf build/model && mkdir -p build/model
+	verilator --binary --timing -Wall -j 0 --top-module odic_model_bench -Mdir build/model/obj \
+		-o ../odic_model_bench -CFLAGS -O2 $(MODEL_SOURCES) > build/model/verilator.log 2>&1 \
+		|| { cat build/model/verilator.log; exit 1; }
 
 # The comparator's layout script runs in a second, so it is always rerun.
 layout:
@@ -35,10 +44,17 @@ layout-png: layout
 sim: $(COSIM)
 	$(SIGNOFF) sim signoff/odic.toml adc_codes --corner tt
 
-test: $(COSIM)
+# The model at tt from this run's block simulations; signoff's summary line is cut short,
+# so the main figures are read back from the run's log.
+model: $(MODEL_BENCH) layout
+	$(SIGNOFF) sim signoff/odic.toml model --corner tt --samples 0 --out build/model-tt
+	grep -E '^(dnl_max_lsb|dnl_code|inl_max_lsb|inl_code|missing_codes|sndr_db|sfdr_db|thd_db|enob_bits) = ' \
+		build/model-tt/spec/model/tt/command.log
+
+test: $(COSIM) $(MODEL_BENCH)
 	tests/run_tests.sh
 
-signoff: $(COSIM) layout
+signoff: $(COSIM) layout $(MODEL_BENCH)
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	set -e; for config in $(CONFIGS); do \
 		start=$$(date +%s); \
@@ -71,6 +87,16 @@ mismatch: $(COSIM) layout
 		-j 4 --out build/mismatch/adc_codes | tee build/mismatch/adc_codes.log; \
 	echo "adc_codes: $$(( $$(date +%s) - start )) s"
 	python3 tools/crossings.py mismatch build/mismatch doc/crossings.rst
+
+# model_sndr holds nominal devices; this record gives the SNDR and DNL over 30 seeds.
+model-seeds: $(MODEL_BENCH) layout
+	rm -rf build/model-seeds && mkdir -p build/model-seeds
+	date -u +%Y-%m-%d > build/model-seeds/date
+	start=$$(date +%s); \
+	$(SIGNOFF) sim signoff/odic.toml model --corner tt,ss_cold --samples 30 \
+		-j 4 --out build/model-seeds/model | tee build/model-seeds/model.log; \
+	echo "model: $$(( $$(date +%s) - start )) s"
+	python3 tools/model_seeds.py build/model-seeds doc/model_seeds.rst
 
 clean:
 	rm -rf build

@@ -109,6 +109,8 @@ while index < 8
   let ideal[index] = floor((input$&n + 1.5)*1024/3)
   let code_now = measured[index]
   let ideal_now = ideal[index]
+  let input_now = input$&n
+  echo "input_$&n = $&input_now"
   echo "code_$&n = $&code_now"
   echo "ideal_$&n = $&ideal_now"
   let index = index + 1

@@ -7,6 +7,9 @@
 .param vd = 0
 * Differential input at the operating point, for the preamplifier's own offset
 .param vdo = 0
+* Search bound and steps: 12 steps over 40 mV give 20 uV
+.csparam search_mv = 40
+.csparam search_steps = 12
 
 * Supplies and bias
 vvdda vdda 0 {vdd}
@@ -40,10 +43,10 @@ save v(outp) v(outn) v(vdda)
 
 * The decision is read 5 ns before fire falls, as the sequencer does.
 * A latch still undecided there reads as a 1, the converter's own rule.
-let low = -40e-3
-let high = 40e-3
+let low = -search_mv*1e-3
+let high = search_mv*1e-3
 let step = 0
-while step < 12
+while step < search_steps
   let mid = (low + high)/2
   alterparam vd = $&mid
   reset
@@ -60,10 +63,13 @@ while step < 12
   let step = step + 1
 end
 let vos_mv = 1e3*(low + high)/2
-if abs(vos_mv) > 39
-  echo "comparator_offset: the search ended at its bound of 40 mV"
+let search_at_bound = 0
+if abs(vos_mv) > search_mv*(1 - 2^(1 - search_steps))
+  let search_at_bound = 1
+  echo "comparator_offset: the search ended at its bound of $&search_mv mV"
 end
 set vos_s = "$&vos_mv"
+set at_bound_s = "$&search_at_bound"
 
 * Preamplifier's own offset: output at zero input over the gain, at the operating point
 alterparam vdo = 0
@@ -81,5 +87,6 @@ let vos_pre_mv = -1e3*pre_zero/pre_gain
 echo "vos_pre_mv = $&vos_pre_mv"
 echo "pre_gain = $&pre_gain"
 echo "vos_mv = $vos_s"
+echo "search_at_bound = $at_bound_s"
 .endc
 .end

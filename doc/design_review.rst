@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before design work by readers who had no part in it
 and who worked concrete cases through it: headroom, range, stability and
 start-up at the worst corner, the sequencer's orders, and the CPU time of the
-longest run. A second reading of the plan added line 12, and a reading of
+longest run. A second reading of the plan added line 12, a reading of
 the plan for the drawn comparator and the corner crossings added lines 13
-to 17. Each line below is a
+to 17, and a reading of the plan for the model added lines 18 to 21. Each line below is a
 failing case that held, the fix now in the design, and the bench or run that
 covers it. "Pending" means the covering bench is not built yet and the case
 stands in ``signoff/pending``.
@@ -38,8 +38,8 @@ stands in ``signoff/pending``.
      - LVT transmission gates, pfet about twice the nfet, sized for the
        largest R_on C over 0.05 to 1.45 V at ss cold to stay at or under
        3.5 ns.
-     - ``tgate_ron`` design bench; the model's R_on(V) sweep and
-       ``model_sndr`` (pending).
+     - ``tgate_ron`` design bench; the model bench's sweep of the MSB's
+       track gate from 0.05 to 1.45 V at every corner, and ``model_sndr``.
    * - 3
      - serious
      - A start-up test that begins with the first half of calibration cannot
@@ -58,8 +58,9 @@ stands in ``signoff/pending``.
        85 C, a corner no CI corner reaches.
      - The top-plate and sub-node switches pass only VCM and are nfets, with
        a leakage budget of 0.25 LSB over a conversion at ff, 85 C, 1.62 V.
-     - The crossing run at ff, 85 C, 1.62 V with inputs of +-1.49 V
-       (pending).
+     - The crossing run of ``adc_codes`` at ff, 85 C, 1.62 V with inputs
+       out to codes 3 and 1020 (about ±1.49 V), in the record of the
+       corner crossings.
    * - 5
      - moderate
      - With no terminating unit the DAC has 1023 steps and its first
@@ -77,7 +78,8 @@ stands in ``signoff/pending``.
        leaves it out.
      - ``comparator_noise`` prints the rms sum of the decision noise and the
        stored term from ``.noise`` of the closed calibration loop.
-     - ``comparator_noise``; ``model_sndr`` (pending).
+     - ``comparator_noise``; ``model_sndr``, whose model draws the stored
+       term once a conversion and the decision noise at every decision.
    * - 7
      - moderate
      - Releasing the DAC code after the last bit while the top plates float
@@ -113,8 +115,10 @@ stands in ``signoff/pending``.
      - moderate
      - The CPU count left out the second transistor run of
        ``model_agreement`` and the offset search of each model sample.
-     - The model samples only the DAC weights under mismatch, and whole
-       converter decks state a 1 ns maximum step.
+     - Whole converter decks state a 1 ns maximum step. The model's own
+       offset search is shorter than ``comparator_offset``'s (9 steps over
+       ±20 mV). The first fix, taking the comparator's offset and noise
+       from nominal runs under mismatch, could not stand (line 21).
      - The wall times that ``.ci/run`` prints.
    * - 12
      - serious
@@ -186,3 +190,47 @@ stands in ``signoff/pending``.
        own, with that crossing's corner and the short bench only.
      - The record of the corner crossings lists each crossing and where its
        case is kept.
+   * - 18
+     - moderate
+     - The kit ships two model sets that disagree on MIM matching by six
+       times: 0.47 %·um/√(WL) in the combined models that signoff loads and
+       2.8 %·um/√(WL) in the older ngspice library. A figure from the older
+       set (worst DNL of 30 seeds near 2 LSB) would send the design the
+       wrong way, and one taken silently from the combined set hides a real
+       sensitivity.
+     - Every figure comes from signoff's header. No deck or script includes
+       a kit library itself, and the model's capacitor weights come from
+       simulations of the DAC under that header. The datasheet will state
+       the DNL that the older set's coefficient would give.
+     - ``model_dnl`` (30 seeds at ss_cold and ff_hot); the datasheet
+       (pending).
+   * - 19
+     - serious
+     - The DAC and the preamplifier settle in series in the A phase. After
+       the full-scale first comparison the preamplifier starts the bit-8
+       trial clipped, so with the input on the 256 or the 768 code edge a
+       residue at the fire instant moves that edge. A model without
+       settling prints the capacitor DNL alone, and ``model_agreement`` at
+       code centres cannot see a shift under 0.5 LSB.
+     - ``dac_settling`` holds the residue at the fire instant within
+       0.1 LSB, input-referred, at every corner. The model carries the
+       preamplifier's pole, clip level and slew rate and the bit drivers'
+       pole from its own block simulations. The drawn comparator first gave
+       0.134 LSB at ss_cold, and C_L went from 6 x 6 to 5 x 5 um.
+     - The project's own row ``dac_settling_residue``; ``model_dnl``.
+   * - 20
+     - moderate
+     - ``model_dnl`` with 30 samples and no corners would be sampled at tt
+       alone, where settling is fastest and the capacitor corners are
+       nominal, while the specification binds DNL at the worst corner.
+     - The row samples 30 seeds at ss_cold and at ff_hot.
+     - ``model_dnl``.
+   * - 21
+     - moderate
+     - Benches share no results, so a model sample cannot take the
+       comparator's offset and noise from another run.
+     - Every run of the model bench simulates its own blocks at its corner
+       (DAC weights, preamplifier, offset search, noise, track gate), so
+       under mismatch each sample has its own weights and offset.
+     - The parameters that each ``model`` run prints with the deck that
+       gave them; the run times that ``.ci/run`` prints.

@@ -11,5 +11,10 @@ python3 -c 'import sys; sys.path.insert(0, "tools"); import gen_cdac; sys.stdout
     | diff - spice/odic_cdac.spice
 echo "calibration loop bench: netlist surgery and loop gain"
 python3 -m unittest tests.test_latch_cal_loop
+echo "converter figures: DNL, INL, spectrum and agreement"
+python3 -m unittest tests.test_adc_metrics
+echo "model bench: deck assembly, printed figures and the parameter file"
+python3 -m unittest tests.test_model_bench
+tests/test_model.sh
 
 echo "own tests: passed"

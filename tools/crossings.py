@@ -151,9 +151,9 @@ def mismatch(run_dir, missing):
     return lines
 
 
-def replace_region(doc, tag, lines):
+def replace_region(doc, tag, lines, writer="tools/crossings.py"):
     text = doc.read_text()
-    begin = f".. begin {tag} table, written by tools/crossings.py\n"
+    begin = f".. begin {tag} table, written by {writer}\n"
     end = f".. end {tag} table\n"
     if begin not in text or end not in text:
         raise ValueError(f"{doc} has no {tag} table markers")
