@@ -196,3 +196,33 @@ C_L is now 5 x 5 um instead of 6 x 6 um, which gives the wiring back.
 goes from 193.7 to 195.0 uV rms, and ``comparator_resolve`` from 43.3 to
 41.1 ns at ss_cold. A tail of 8 units with shorter loads would have given
 more margin for 1 uA more and less tail headroom at ss cold.
+
+DAC weights read one side at a time
+-----------------------------------
+
+The model bench first read each bottom plate's weight on its own side's top
+plate alone. A test signal on a P-side plate also reaches top_n, at about
+2 % of its weight on top_p, through the preamplifier's input pair and its
+tail, and the references that the first version drove are shared by both
+halves, so the per-side reading mixed the two. ``benches/model_dac.sp`` now
+drives one bottom plate at a time with a test current and reads the
+differential response of the two top plates, which is what the comparator
+decides on.
+
+Model ramp short of a wrong DAC span
+------------------------------------
+
+With the planted two-unit bridge the DAC's span grows by about 11 LSB, and
+a ramp that ran only 2 LSB past full scale never reached code 1023, so the
+model bench stopped with an error and gave no SNDR, which does not count as
+catching the fault. The ramp now runs 16 LSB past both ends, and the fault
+gives 378 missing codes and 43.9 dB at tt.
+
+Model slow on a moving input
+----------------------------
+
+In cycle 12 the top plates float while the bottom plates still track the
+input, and the model stepped the preamplifier there with the bit drivers'
+65 ps pole, so 4096 conversions of the tone took 5.5 s. The step follows
+that pole only while a DAC step is still settling, and the tone takes
+0.5 s with the same codes.

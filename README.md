@@ -14,7 +14,10 @@ stages.
 The analog macro is hand-written transistor-level SPICE on the sky130A kit.
 The SAR sequencer is SystemVerilog and runs inside the ngspice transient
 through d_cosim and Verilator, driving the macro through the macro's own
-input buffers.
+input buffers. A real-number SystemVerilog model of the macro, whose
+parameters come from block simulations at the same corner, gives the DNL
+and SNDR over long records and serves a microcontroller's top-level
+simulations.
 
 ## Block diagram
 
@@ -42,46 +45,71 @@ cycle 33 and held on ``dac[9:0]`` until the top plates are clamped again.
 
 Figures from `signoff run signoff/odic.toml` and `signoff run
 signoff/comparator.toml` (signoff 1.6c), run by `.ci/run` on a clean clone
-on 2026-12-25 with 8 cores. All are for nominal devices except the offset
-rows, which take 30 fixed-seed mismatch samples. Noise figures are
-estimates from `.noise`, since ngspice devices are silent in transient.
+on 2026-12-25 with 8 cores. All are for nominal devices except the rows
+that take 30 fixed-seed mismatch samples (comparator_offset and
+model_dnl). Noise figures are estimates from `.noise`, since ngspice
+devices are silent in transient.
 
 The comparator is drawn (`layout/odic_comparator.py`), and every bench that
-instantiates it, `adc_codes` included, simulates the netlist that Magic
-extracts from its layout, with wire capacitance and no wire resistance. The
-other blocks (bias, input buffers, track switches, DAC) are simulated from
-their schematics, the DAC with estimated wire loads. The last column says
-which comparator each row ran on. signoff prints these rows as "met on the
-schematic" because the decks also hold schematic cells (the bias and the
-input buffers); each run's `cells.spice` holds the extracted comparator.
-CI took 635 s in all, 591 s of it for `signoff/odic.toml`.
+instantiates it, `adc_codes` and the model bench included, simulates the
+netlist that Magic extracts from its layout, with wire capacitance and no
+wire resistance. The other blocks (bias, input buffers, track switches,
+DAC) are simulated from their schematics, the DAC with estimated wire
+loads. The column "From" says whether a figure comes from transistors with
+the extracted comparator, from the DAC's schematic alone, or from the
+model. signoff prints these rows as "met on the schematic" because the
+decks also hold schematic cells (the bias and the input buffers); each
+run's `cells.spice` holds the extracted comparator. CI took 959 s in all,
+913 s of it for `signoff/odic.toml`.
 
-| Row | Limit | tt | ss_cold | ff_hot | Comparator | Status |
+| Row | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|
-| codes_typical, code error (LSB) | ≤ 1 | 0 | | | extracted | met |
-| codes_corners, code error (LSB) | ≤ 1 | 0 | 0 | 0 | extracted | met |
-| power_analog, analog macro power (µW) | ≤ 60 | 20.6 | | | extracted | met |
-| comparator_noise, input-referred (µV rms, estimate) | ≤ 600 (stretch 400) | 141.2 | 102.4 | 193.7 | extracted | met, stretch met |
-| comparator_offset, mean ± 3σ of 30 seeds (mV) | ±12 | | -4.01 to 3.73 | -3.69 to 3.39 | extracted | met |
-| comparator_resolve, 1.5 mV after full scale (ns) | ≤ 60 | | 43.3 | | extracted, in both configurations | met |
-| latch_cal_stability, phase margin (deg) | ≥ 45 | 71.0 | 69.8 | 70.7 | extracted | met |
-| latch_cal_startup, spread of the held gates (mV) | ≤ 1 | 0.359 | 0.374 | 0.822 | extracted | met |
-| sub_node_low_pos, lowest sub node at +1.4 V (V), own row | ≥ -0.1 | 0.004 | 0.006 | 0.006 | none (DAC bench) | met |
-| sub_node_low_neg, lowest sub node at -1.4 V (V), own row | ≥ -0.1 | 0.086 | 0.089 | 0.085 | none (DAC bench) | met |
-| model_dnl, model_sndr, model_agreement | | | | | | pending: the model comes later |
+| codes_typical, code error (LSB) | ≤ 1 | 0 | | | transistors, extracted comparator | met |
+| codes_corners, code error (LSB) | ≤ 1 | 0 | 0 | 0 | transistors, extracted comparator | met |
+| power_analog, analog macro power (µW) | ≤ 60 | 20.6 | | | transistors, extracted comparator | met |
+| comparator_noise, input-referred (µV rms, estimate) | ≤ 600 (stretch 400) | 142.3 | 103.5 | 195.0 | extracted comparator | met, stretch met |
+| comparator_offset, mean ± 3σ of 30 seeds (mV) | ±12 | | -4.02 to 3.73 | -3.70 to 3.40 | extracted comparator | met |
+| comparator_resolve, 1.5 mV after full scale (ns) | ≤ 60 | | 41.1 | | extracted comparator, in both configurations | met |
+| latch_cal_stability, phase margin (deg) | ≥ 45 | 70.9 | 69.7 | 70.5 | extracted comparator | met |
+| latch_cal_startup, spread of the held gates (mV) | ≤ 1 | 0.361 | 0.373 | 0.832 | extracted comparator | met |
+| model_dnl, worst DNL of 30 seeds (LSB) | ≤ 0.6 | | 0.250 | 0.234 | model | met |
+| model_sndr, -1 dBFS at 99.56 kHz (dB) | ≥ 58 (stretch 59.5) | 60.79 | 60.68 | 60.66 | model | met, stretch met |
+| model_agreement, model against transistor codes (LSB) | ≤ 1 | 0 | 0 | 0 | model and transistors | met |
+| dac_settling_residue, bit-8 trial at the fire instant (LSB), own row | ≤ 0.1 | 0.020 | 0.047 | 0.007 | transistors, extracted comparator | met |
+| sub_node_low_pos, lowest sub node at +1.4 V (V), own row | ≥ -0.1 | 0.004 | 0.006 | 0.006 | DAC schematic | met |
+| sub_node_low_neg, lowest sub node at -1.4 V (V), own row | ≥ -0.1 | 0.086 | 0.089 | 0.085 | DAC schematic | met |
 | sequencer_bench, sequencer_reset, sequencer_route, sequencer_slack_slow, sequencer_slack_fast, sequencer_derate | | | | | | pending: the sequencer bench and flow come later |
 
-The eight codes at each corner are 34, 171, 307, 444, 579, 716, 852 and 989,
-equal to the ideal codes of the inputs. Over the same runs the top plates
-stayed within 0.032 V and 1.449 V, every latch reset left both comparator
-outputs high, and no conversion timed out. The planted fault
+The model's other figures from the same runs, all for nominal devices,
+are below. The mismatch rows give the worst of 30 seeds.
+
+| Model figure | tt | ss_cold | ff_hot | ss_cold, 30 seeds | ff_hot, 30 seeds |
+|---|---|---|---|---|---|
+| DNL, worst (LSB) | 0.125 | 0.078 | 0.125 | 0.250 | 0.234 |
+| INL, worst, endpoint fit (LSB) | 0.093 | 0.063 | 0.093 | 0.163 | 0.199 |
+| SNDR (dB) | 60.79 | 60.68 | 60.66 | 60.54 | 60.44 |
+| SFDR (dB) | 81.9 | 75.7 | 82.3 | | |
+| ENOB (bits) | 9.80 | 9.79 | 9.78 | | |
+
+The eight transistor-level codes at each corner are 34, 171, 307, 444, 579,
+716, 852 and 989, equal to the ideal codes of the inputs, and the model
+gives the same eight codes at every corner. Over the same runs the top
+plates stayed within 0.032 V and 1.458 V, every latch reset left both
+comparator outputs high, and no conversion timed out. The planted fault
 `tests/faults/sfb_crossed.patch` crosses S_FB to the other side's high-gain
 node in the schematic and in the layout script, rebuilds the layout, and
-makes latch_cal_startup fail in the same run.
+makes latch_cal_startup fail in the same run. The planted fault
+`tests/faults/bridge_two_units.patch` draws the bridge as two units, so the
+sub array weighs about 1.76 main units instead of one; the model bench then
+finds 378 missing codes and 43.9 dB at tt, and model_sndr fails.
 
-The two sub-node rows are the project's own, not the specification's. They
-keep the sub nodes above ground through the main bits, where their off
-switches would otherwise lose the sampled charge.
+The three rows marked as own are the project's, not the specification's.
+The sub-node rows keep the sub nodes above ground through the main bits,
+where their off switches would otherwise lose the sampled charge.
+dac_settling_residue holds the preamplifier's recovery from the full-scale
+first comparison: with the input on the 256 or 768 code edge, its output at
+the fire instant of the bit-8 trial lies within 0.1 LSB, input-referred, of
+its settled value.
 
 ### The drawn comparator
 
@@ -95,10 +123,57 @@ interleaved. The latch's capacitor pairs stand on its axis, and its rows
 and channels below mirror about it. `signoff/comparator.toml` checks the cell
 with Magic's full rules and the kit's KLayout deck (no error), matches it
 against the schematic of the preamplifier and latch with netgen, and
-extracts 850 fF of wiring. On that extracted cell, comparator_resolve
-gives 43.3 ns at ss_cold. The planted layout fault
+extracts 847 fF of wiring. On that extracted cell, comparator_resolve
+gives 41.1 ns at ss_cold. The planted layout fault
 `tests/faults/layout_finger.patch` leaves one finger of the input pair out
 and fails LVS.
+
+### The model
+
+`model/odic_adc_model.sv` is the analog macro in real-number
+SystemVerilog, port for port with `spice/odic_adc.spice` (`dac[9:0]` as one
+vector). Each section is one block: the sampler (kT/C on each top plate,
+and the held value lagging the input by the track gate's R_on(v)·C), the
+two DAC halves by charge conservation from their weights, the top plates
+(clamped, shorted or floating, as the controls set them), the settling left
+at each decision (the bit drivers' pole, then the preamplifier's pole with
+its clip level and slew rate), the latch (offset, decision noise at every
+decision and the stored calibration term once a conversion, from a fixed
+seed) and the references, taken from the ports. Everything follows the
+control signals, not the cycle count, so a sequencer that releases the
+bottom plates early gives wrong codes in the model as it would on silicon.
+
+The model bench (`benches/model.py`, the command bench `model`) simulates
+the blocks at its run's corner through signoff's header and cells, with the
+extracted comparator, and writes `model_params.txt` into its run folder:
+
+| Parameters | Deck |
+|---|---|
+| differential weight of every bottom plate of both halves, top-plate capacitance, bit-driver pole | `benches/model_dac.sp`, AC test signals on the hold state of `odic_adc` |
+| preamplifier gain, pole, clip level and slew rate | `benches/model_preamp.sp`, steps of 1 mV and ±0.7 V after calibration |
+| comparator offset | `benches/comparator_offset.sp`, a 9-step search over ±20 mV |
+| decision noise and stored calibration noise | `benches/comparator_noise.sp` |
+| track gate time constant from 0.05 to 1.45 V | `benches/model_track.sp`, the MSB's gate and its 32 units |
+
+Under mismatch every parameter is the sample's own. The bench prints every
+parameter with the deck that gave it, then runs the model with the RTL
+sequencer in Verilator (`build/model/odic_model_bench`). DNL and INL come
+from code density: a ramp of 64 steps an LSB from 16 LSB below to 16 LSB
+above full scale, one conversion a step with the model's noise on, over
+codes 1 to 1022 (the end codes are open). The histogram itself leaves
+about 0.1 LSB of scatter in the worst code, which is why nominal devices
+show 0.08 to 0.13 LSB. SNDR, SFDR and ENOB come from 4096 conversions of a
+coherent 2039/4096 × 200 kHz tone at -1 dBFS with no window. A run takes
+about 40 s on one thread, most of it in the offset search. The model
+bench's measurements (`benches/adc_metrics.py`) have their own tests in
+`tests/test_adc_metrics.py`.
+
+`model_agreement` runs the `adc_codes` deck with its checks and the model on
+the eight inputs that the deck printed, at the same corner. Outside CI,
+`make model-seeds` gives SNDR and DNL over 30 seeds at tt and ss_cold,
+recorded in [doc/model_seeds.rst](doc/model_seeds.rst): SNDR from 60.58 to
+60.86 dB at tt and 60.54 to 60.73 dB at ss_cold, worst DNL 0.266 and
+0.250 LSB (run of 2026-12-25).
 
 ### Crossings and mismatch
 
@@ -106,8 +181,9 @@ Outside CI, `make crossings` runs the block benches at the six crossings
 of the specification's ranges (slow devices cold at 1.98 V and hot at
 1.62 V, fast devices cold and hot at 1.62 V, and the passives against the
 transistors at both ends) and `adc_codes` at ff, 85 C, 1.62 V out to codes
-3 and 1020; `make mismatch` runs `adc_codes` at tt over five seeds. The run
-of 2026-12-25, with the extracted comparator, is recorded in
+3 and 1020; `make mismatch` runs `adc_codes` at tt over five seeds. The
+crossings were run again on 2026-12-25 after C_L went to 5 x 5 um, and that
+run, with the extracted comparator, is recorded in
 [doc/crossings.rst](doc/crossings.rst) with the command of each run. Every
 code is exact, and every figure meets its limit except the latch's residual
 offset against its 20 mV test offset in `latch_char` (schematic latch):
@@ -134,27 +210,60 @@ and the sky130A kit under `$PDK_ROOT`.
 ```
 make check   # own tests, then signoff run on every configuration in signoff/
 make sim     # adc_codes at tt: the 8 codes against the ideal transfer
+make model   # the model bench at tt: DNL, INL, SNDR, SFDR and ENOB
 ```
 
 `make` alone builds the sequencer's d_cosim library from source with
-`ngspice vlnggen`, and the comparator's GDS into `build/gds/` (`make layout`
-rebuilds the GDS alone). The GDS is never committed.
+`ngspice vlnggen`, the model's Verilator bench into `build/model/`, and the
+comparator's GDS into `build/gds/` (`make layout` rebuilds the GDS alone).
+The GDS is never committed.
+
+### The model in a top-level simulation
+
+`model/odic_adc_top.sv` pairs the model with `rtl/odic_sequencer.sv`, as a
+microcontroller's simulation would instantiate the converter.
+
+| Port | Dir | Type | Note |
+|---|---|---|---|
+| clk, rst_n, en | in | logic | 8 MHz clock; reset and en low hold the tracking state |
+| VDDA, VSSA, VREFP, VREFN, VCM, VINP, VINN, IBIAS | in | real | volts (IBIAS in amperes); the bench levels are 1.5 V, 0 V and 0.75 V, inputs VCM ± vin/2 |
+| code[9:0], done, unresolved | out | logic | code registered in cycle 33 of 40, done for one cycle |
+
+The model needs a parameter file, given as `+params=FILE`. Any run of the
+model bench writes one for its corner, for example `make model` writes
+`build/model-tt/spec/model/tt/model_params.txt`. A missing file, an unknown
+or repeated name, a missing name or an unreadable number stops the
+simulation with an error. The model runs in Verilator and in Icarus, which
+give the same codes; Verilator ran a ramp of 4,225 conversions 87 times
+faster than Icarus here (0.18 s against 15.9 s). The project's own bench builds as
+
+```
+verilator --binary --timing -Wall --top-module odic_model_bench \
+    model/odic_model_bench.sv model/odic_adc_top.sv model/odic_adc_model.sv rtl/odic_sequencer.sv
+iverilog -g2012 -o odic_model_bench \
+    model/odic_model_bench.sv model/odic_adc_top.sv model/odic_adc_model.sv rtl/odic_sequencer.sv
+```
+
+with the sequencer listed last, since it has no timescale of its own and
+takes the model's. A testbench of your own takes the place of
+`model/odic_model_bench.sv`, which shows the clock, reset and input
+waveforms (ramp, coherent tone or DC inputs) that the model bench uses.
 
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit a block: odic_tgate, odic_cdac, odic_preamp, odic_latch, odic_comparator, odic_bias, odic_inbuf, odic_adc |
 | `rtl/` | `odic_sequencer.sv` and its d_cosim wrapper |
-| `benches/` | ngspice decks, one a bench |
+| `model/` | the real-number model, its top module with the sequencer, and the model bench's testbench |
+| `benches/` | ngspice decks, one a bench; the model bench, model_agreement and their measurements |
 | `signoff/` | configuration, the specification's limits, the pending list |
 | `layout/` | `odic_comparator.py`, the klayout.db script that draws the comparator |
 | `sweeps/` | configurations of the runs outside CI: the crossings and the mismatch run |
-| `tools/` | `gen_cdac.py` writes `spice/odic_cdac.spice`, a regular netlist; `render_layout.py` draws the layout picture; `crossings.py` writes the tables of `doc/crossings.rst` |
+| `tools/` | `gen_cdac.py` writes `spice/odic_cdac.spice`, a regular netlist; `render_layout.py` draws the layout picture; `crossings.py` writes the tables of `doc/crossings.rst`, `model_seeds.py` the table of `doc/model_seeds.rst` |
 | `tests/` | own tests and planted faults |
-| `doc/` | design review, design failures, crossings and mismatch, the layout picture |
+| `doc/` | design review, design failures, crossings and mismatch, the model over 30 seeds, the layout picture |
 
 ## Not built yet
 
-The real-number model, the sequencer's own bench, reset test and OpenROAD
-flow, the datasheet, and the planted faults that come with the model and the
-sequencer bench. Each is an entry of `signoff/pending`, as is the latch's
-residual offset above its budget.
+The sequencer's own bench, reset test and OpenROAD flow, the datasheet, and
+the planted fault that comes with the sequencer bench. Each is an entry of
+`signoff/pending`, as is the latch's residual offset above its budget.
