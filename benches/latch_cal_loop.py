@@ -10,10 +10,11 @@ current injection between inj_s and the plate. Every extracted element stays in 
 import cmath
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
+
+from model import latch_prefix
 
 DECK = Path(__file__).with_name("latch_cal_loop.sp")
 
@@ -65,10 +66,11 @@ def open_switch(text, subckt, drive_net, plate_net, new_net):
 
 def splice(text):
     """(netlist with S_FB of side 1 opened, prefix of the latch's inner nodes in the deck)."""
-    if re.search(r"(?im)^\.subckt\s+odic_latch\s", text):
-        return open_switch(text, "odic_latch", "hg1", "fb1", "inj_s"), "xcmp.xlat."
+    prefix = latch_prefix(text)
+    if prefix == "xcmp.xlat.":
+        return open_switch(text, "odic_latch", "hg1", "fb1", "inj_s"), prefix
     # Extracted: one flat odic_comparator whose nets are named xlat_hg1 and so on
-    return open_switch(text, "odic_comparator", "xlat_hg1", "xlat_fb1", "xlat_inj_s"), "xcmp.xlat_"
+    return open_switch(text, "odic_comparator", "xlat_hg1", "xlat_fb1", "xlat_inj_s"), prefix
 
 
 # Loop gain
