@@ -6,6 +6,9 @@ cd "$(dirname "$0")/.."
 echo "sequencer lint"
 verilator --lint-only -Wall --top-module odic_sequencer_cosim \
     rtl/odic_sequencer_cosim.sv rtl/odic_sequencer.sv
+echo "sequencer bench lint"
+verilator --lint-only -Wall --timing --top-module seq_bench \
+    benches/seq_bench.sv model/odic_adc_model.sv rtl/odic_sequencer.sv
 echo "generated DAC netlist matches its generator"
 python3 -c 'import sys; sys.path.insert(0, "tools"); import gen_cdac; sys.stdout.write(gen_cdac.netlist())' \
     | diff - spice/odic_cdac.spice
