@@ -12,7 +12,8 @@ CROSSING_BENCHES := tgate_ron cdac_steps preamp_char latch_char latch_cal_loop \
 	latch_cal_startup comparator_resolve comparator_noise
 CROSSING_CORNERS := ss_cold_1v98,ss_hot_1v62,ff_cold_1v62,ff_hot_1v62,ss_cold_1v62_rc_low,ff_hot_1v98_rc_high
 
-.PHONY: all layout layout-png sim model check test signoff crossings mismatch model-seeds clean
+.PHONY: all layout layout-png flow flow-png sim model check test signoff crossings mismatch model-seeds \
+	model-oldmim gear plots clean
 
 all: $(COSIM) layout $(MODEL_BENCH)
 
@@ -40,6 +41,14 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) tools/render_layout.py $(LAYOUT) odic_comparator doc/odic_comparator_layout.png
+
+# The sequencer through the stock flow in build/flow, and the picture of the routed block
+flow:
+	bash flow/seq_flow.sh build/flow
+
+flow-png: flow
+	$(PYTHON_EXE) tools/render_layout.py build/flow/results/sky130hd/odic_sequencer/base/6_final.gds \
+		odic_sequencer doc/odic_sequencer_layout.png 560
 
 sim: $(COSIM)
 	$(SIGNOFF) sim signoff/odic.toml adc_codes --corner tt
@@ -97,6 +106,43 @@ model-seeds: $(MODEL_BENCH) layout
 		-j 4 --out build/model-seeds/model | tee build/model-seeds/model.log; \
 	echo "model: $$(( $$(date +%s) - start )) s"
 	python3 tools/model_seeds.py build/model-seeds doc/model_seeds.rst
+
+# The DNL that the kit's older MIM matching would give, from the model's seeds at ss_cold and ff_hot
+model-oldmim: $(MODEL_BENCH) layout
+	rm -rf build/model-oldmim && mkdir -p build/model-oldmim
+	date -u +%Y-%m-%d > build/model-oldmim/date
+	start=$$(date +%s); \
+	$(SIGNOFF) sim signoff/odic.toml model --corner ss_cold,ff_hot --samples 30 \
+		-j 3 --out build/model-oldmim/model | tee build/model-oldmim/model.log; \
+	echo "model: $$(( $$(date +%s) - start )) s"
+	python3 tools/model_oldmim.py build/model-oldmim doc/model_oldmim.rst
+
+# One conversion on transistors with gear integration, and the power of each block
+gear: $(COSIM) layout
+	rm -rf build/gear-base
+	start=$$(date +%s); \
+	$(SIGNOFF) sim signoff/odic.toml adc_codes --corner tt --samples 0 --out build/gear-base \
+		| tee build/gear-base.log; \
+	echo "adc_codes: $$(( $$(date +%s) - start )) s"
+	start=$$(date +%s); \
+	python3 tools/conversion_waves.py run build/gear-base build/gear; \
+	echo "gear: $$(( $$(date +%s) - start )) s"
+	python3 tools/power_by_block.py build/gear doc/power_by_block.rst
+
+# Plot scripts run in a venv of their own with matplotlib; CI makes no plots. They read
+# the runs of make model, model-seeds and gear.
+PLOT_VENV := build/venv
+PLOT_PYTHON := $(PLOT_VENV)/bin/python
+
+$(PLOT_VENV)/.matplotlib:
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install matplotlib==3.11.2
+	touch $@
+
+plots: $(PLOT_VENV)/.matplotlib
+	$(PLOT_PYTHON) tools/plot_model.py build/model-tt doc
+	$(PLOT_PYTHON) tools/plot_model_seeds.py build/model-seeds doc/model_seeds_sndr.png
+	$(PLOT_PYTHON) tools/conversion_waves.py plot build/gear doc
 
 clean:
 	rm -rf build

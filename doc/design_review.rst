@@ -88,7 +88,8 @@ stands in ``signoff/pending``.
      - The final code stays on ``dac[9:0]`` through cycles 33 and 34, the top
        plates are clamped to VCM in cycle 34 and tracking starts in cycle 35.
      - ``adc_codes`` fails when a top plate leaves -0.2 V to VDDA + 0.2 V;
-       the sequencer bench's check on the order (pending).
+       ``seq_bench``, which checks that dac[9:0] equals the code through
+       cycles 33 and 34 and that trk rises only after the clamp.
    * - 8
      - moderate
      - One sequencer edge opens S_CSCD, S_DIFFMD and S_BIAS, another opens
@@ -200,10 +201,11 @@ stands in ``signoff/pending``.
        sensitivity.
      - Every figure comes from signoff's header. No deck or script includes
        a kit library itself, and the model's capacitor weights come from
-       simulations of the DAC under that header. The datasheet will state
+       simulations of the DAC under that header. The datasheet states
        the DNL that the older set's coefficient would give.
-     - ``model_dnl`` (30 seeds at ss_cold and ff_hot); the datasheet
-       (pending).
+     - ``model_dnl`` (30 seeds at ss_cold and ff_hot); the datasheet, from
+       ``make model-oldmim`` (worst of 30 seeds 1.25 LSB at both corners
+       with the older coefficient).
    * - 19
      - serious
      - The DAC and the preamplifier settle in series in the A phase. After

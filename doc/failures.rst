@@ -110,10 +110,11 @@ Supply current rings in whole-converter runs
 Under ngspice's default trapezoidal integration the supply current of
 ``adc_codes`` alternates in sign at every time step after each decision.
 Averages are unaffected: the deck that ``signoff sim signoff/odic.toml
-adc_codes --corner tt`` wrote gives 17.53 uW as it is and 17.51 uW with
-``method=gear`` added to its options, with the same codes. The power row
-keeps the faster trapezoidal run, but any plot of a current or of a settling
-edge is taken from a run with ``method=gear``.
+adc_codes --corner tt`` wrote gave 17.53 uW as it is and 17.51 uW with
+``method=gear`` added to its options, with the same codes, and on the
+present macro ``make gear`` gives 20.55 uW and 20.53 uW (2026-12-25). The
+power row keeps the faster trapezoidal run, but any plot of a current or of
+a settling edge is taken from a run with ``method=gear``.
 
 Drawn comparator slow and offset
 --------------------------------
@@ -226,3 +227,40 @@ input, and the model stepped the preamplifier there with the bit drivers'
 65 ps pole, so 4096 conversions of the tone took 5.5 s. The step follows
 that pole only while a DAC step is still settling, and the tone takes
 0.5 s with the same codes.
+
+Routed sequencer failed Magic's DRC
+-----------------------------------
+
+The first routed sequencer gave 52 errors in Magic's full DRC, two of rule
+licon.8a in each of the 26 clkdlybuf4s15_1 hold buffers. The flow's platform
+merges its own copy of the cells' GDS, which is older than the kit's
+(buf_16 has the same fault in it). ``flow/config.mk`` now merges the kit's
+``sky130_fd_sc_hd.gds`` instead, and Magic's DRC gives no error and netgen
+matches the routed netlist.
+
+Sequencer's setup slack near zero
+---------------------------------
+
+With SETUP_SLACK_MARGIN at 0.1 ns the slow corner (ss, -40 C, 1.60 V, 5 %
+derate) left 0.16 ns of setup slack, on a path into an output that the flow
+had given a clkdlybuf4s15_2 of 0.56 ns. A margin of 0.5 ns made the repair
+size that cell to buf_4, and the slack is 0.43 ns. The clock and the derate
+are unchanged.
+
+Sequencer power from its ports alone
+------------------------------------
+
+The first power figure took its activity from a VCD that dumped only the
+block's 33 ports, so OpenSTA gave every inner pin its default activity and
+reported 118 uW. ``flow/activity_tb.sv`` dumps every level of the routed
+netlist, all 1477 pins are annotated, and the figure is 35 uW.
+
+Waveform copy wrote no data
+---------------------------
+
+The first gear copy of ``adc_codes`` for the conversion plot computed its
+window from ``let all = length(time)``, and ngspice gave a vector of zeros
+without an error, since ``all`` names every vector in its control language.
+The index slices came out empty and ``wrdata`` wrote no file. The vector is
+now ``time_points``, and ``tools/conversion_waves.py run`` fails when the
+data file or its point count is missing.

@@ -19,6 +19,10 @@ parameters come from block simulations at the same corner, gives the DNL
 and SNDR over long records and serves a microcontroller's top-level
 simulations.
 
+The [datasheet](doc/datasheet.md) gives the pins, the conversion timing, the
+specification's rows with their figures at each corner, the power of each
+block and the changes from the published design.
+
 ## Block diagram
 
 ```
@@ -43,9 +47,12 @@ cycle 33 and held on ``dac[9:0]`` until the top plates are clamped again.
 
 ## Results
 
-Figures from `signoff run signoff/odic.toml` and `signoff run
-signoff/comparator.toml` (signoff 1.6c), run by `.ci/run` on a clean clone
-on 2026-12-25 with 8 cores. All are for nominal devices except the rows
+The analog and model figures are from `signoff run signoff/odic.toml` and
+`signoff run signoff/comparator.toml` (signoff 1.6c), run by `.ci/run` on a
+clean clone on 2026-12-25 with 8 cores. The sequencer's rows are from
+`signoff sim signoff/odic.toml seq_bench|seq_reset|seq_flow --corner tt` on
+the same day (run folders `build/seqbench-sim2`, `build/seqreset-sim`,
+`build/seqflow-sim2`). All are for nominal devices except the rows
 that take 30 fixed-seed mismatch samples (comparator_offset and
 model_dnl). Noise figures are estimates from `.noise`, since ngspice
 devices are silent in transient.
@@ -78,7 +85,13 @@ run's `cells.spice` holds the extracted comparator. CI took 959 s in all,
 | dac_settling_residue, bit-8 trial at the fire instant (LSB), own row | ≤ 0.1 | 0.020 | 0.047 | 0.007 | transistors, extracted comparator | met |
 | sub_node_low_pos, lowest sub node at +1.4 V (V), own row | ≥ -0.1 | 0.004 | 0.006 | 0.006 | DAC schematic | met |
 | sub_node_low_neg, lowest sub node at -1.4 V (V), own row | ≥ -0.1 | 0.086 | 0.089 | 0.085 | DAC schematic | met |
-| sequencer_bench, sequencer_reset, sequencer_route, sequencer_slack_slow, sequencer_slack_fast, sequencer_derate | | | | | | pending: the sequencer bench and flow come later |
+| sequencer_bench, failed checks of the bench around the model | 0 | 0 | | | RTL and model | met |
+| sequencer_reset, outputs unknown after reset in Icarus | 0 | 0 | | | RTL | met |
+| sequencer_route, DRC and routing violations | 0 | 0 | | | routed sequencer | met |
+| sequencer_slack_slow, worst setup or hold slack (ns) | ≥ 0 | 0.429 | | | routed sequencer, ss -40 C 1.60 V, 5 % derate | met |
+| sequencer_slack_fast, worst setup or hold slack (ns) | ≥ 0 | 0.283 | | | routed sequencer, ff -40 C 1.95 V, 5 % derate | met |
+| sequencer_derate, derate at both corners (%) | ≥ 5 | 5 | | | routed sequencer | met |
+| sequencer_power, reported (µW) | none | 35.2 | | | routed sequencer, OpenSTA at typical | reported |
 
 The model's other figures from the same runs, all for nominal devices,
 are below. The mismatch rows give the worst of 30 seeds.
@@ -101,7 +114,10 @@ node in the schematic and in the layout script, rebuilds the layout, and
 makes latch_cal_startup fail in the same run. The planted fault
 `tests/faults/bridge_two_units.patch` draws the bridge as two units, so the
 sub array weighs about 1.76 main units instead of one; the model bench then
-finds 378 missing codes and 43.9 dB at tt, and model_sndr fails.
+finds 378 missing codes and 43.9 dB at tt, and model_sndr fails. The
+planted fault `tests/faults/sequencer_release.patch` takes trk low in cycle
+11, one cycle before top_short opens, and the sequencer bench counts 419
+failed checks, among them every conversion's code.
 
 The three rows marked as own are the project's, not the specification's.
 The sub-node rows keep the sub nodes above ground through the main bits,
@@ -175,6 +191,34 @@ recorded in [doc/model_seeds.rst](doc/model_seeds.rst): SNDR from 60.58 to
 60.86 dB at tt and 60.54 to 60.73 dB at ss_cold, worst DNL 0.266 and
 0.250 LSB (run of 2026-12-25).
 
+### The sequencer
+
+`rtl/odic_sequencer.sv` is judged at RTL by two benches and physically by
+the stock flow. `seq_bench` (`benches/seq_bench.sv`, built with Verilator
+in each run) drives the model with ideal parameters and checks every
+control against the conversion plan in every cycle, the edge orders, the
+codes of inputs at 0, 15, 16, 341, 511, 512, 682, 1007, 1008 and 1023 and
+both over-ranges, done and unresolved, a stalled comparator, a reset in
+mid-conversion and en low; it made 4,123 checks over 19 conversions.
+`seq_reset` (`benches/seq_reset.sv`) runs the sequencer in Icarus from
+reset through one conversion with every input driven and counts the output
+bits that were ever x or z.
+
+`flow/seq_flow.sh` takes the sequencer through the stock OpenROAD flow on
+sky130hd at 8 MHz (`flow/config.mk`, `flow/constraint.sdc`), repairing
+both timing corners (ss at -40 C and 1.60 V, ff at -40 C and 1.95 V, the
+kit's nearest views) with a 5 % derate early and late. It then reads the
+worst setup and hold slack with one corner's Liberty loaded at a time on
+the flow's extracted parasitics, counts the router's DRC and antenna
+violations and unrouted nets, runs Magic's full DRC on the GDS and netgen
+against the routed netlist, and takes the power from OpenSTA at typical
+with the activity of a gate-level Icarus run of five conversions
+(`flow/activity_tb.sv`). The flow's own `make lvs` is not run, because it
+fails as installed. The block has 516 cells on 96.5 x 96.5 µm and the
+script took 194 s on 8 cores (`make flow`, 2026-12-25). The reset may be asserted at any time but
+must be released by a register on clk, since its recovery and removal are
+timed against that clock.
+
 ### Crossings and mismatch
 
 Outside CI, `make crossings` runs the block benches at the six crossings
@@ -203,15 +247,24 @@ line of `signoff run`, is signed off.
 
 The project needs these tools on the PATH: `signoff` (the sign-off
 command, which judges every row, with the Magic, netgen and KLayout that it
-runs), ngspice 45 with d_cosim, Verilator, make, g++ and Python 3, a Python
-with the `klayout` module (`PYTHON_EXE`, by default `/opt/eda/bin/python3`),
-and the sky130A kit under `$PDK_ROOT`.
+runs), ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, OpenROAD
+with OpenROAD-flow-scripts in `$FLOW_HOME`, Magic, netgen, make, g++ and
+Python 3, a Python with the `klayout` module (`PYTHON_EXE`, by default
+`/opt/eda/bin/python3`), and the sky130A kit under `$PDK_ROOT`.
 
 ```
 make check   # own tests, then signoff run on every configuration in signoff/
 make sim     # adc_codes at tt: the 8 codes against the ideal transfer
 make model   # the model bench at tt: DNL, INL, SNDR, SFDR and ENOB
+make flow    # the sequencer through the stock OpenROAD flow in build/flow
 ```
+
+Records and pictures outside CI have their own targets: `make crossings`,
+`make mismatch`, `make model-seeds`, `make model-oldmim` (the DNL with the
+older model set's MIM matching), `make gear` (one conversion on transistors
+with gear integration, and the power of each block), `make layout-png`,
+`make flow-png` and `make plots`. The plot scripts import matplotlib,
+which `make plots` installs into a virtual environment in `build/venv`.
 
 `make` alone builds the sequencer's d_cosim library from source with
 `ngspice vlnggen`, the model's Verilator bench into `build/model/`, and the
@@ -258,12 +311,11 @@ waveforms (ramp, coherent tone or DC inputs) that the model bench uses.
 | `signoff/` | configuration, the specification's limits, the pending list |
 | `layout/` | `odic_comparator.py`, the klayout.db script that draws the comparator |
 | `sweeps/` | configurations of the runs outside CI: the crossings and the mismatch run |
-| `tools/` | `gen_cdac.py` writes `spice/odic_cdac.spice`, a regular netlist; `render_layout.py` draws the layout picture; `crossings.py` writes the tables of `doc/crossings.rst`, `model_seeds.py` the table of `doc/model_seeds.rst` |
+| `flow/` | `seq_flow.sh`, the sequencer's flow script, with its flow configuration, constraints, read-back, DRC and LVS scripts and the testbench of its power figure |
+| `tools/` | `gen_cdac.py` writes `spice/odic_cdac.spice`, a regular netlist; `render_layout.py` draws the layout pictures; `crossings.py` writes the tables of `doc/crossings.rst`, `model_seeds.py` the table of `doc/model_seeds.rst`, `model_oldmim.py` that of `doc/model_oldmim.rst`, `power_by_block.py` that of `doc/power_by_block.rst`; `conversion_waves.py` makes the gear run; `plot_model.py`, `plot_model_seeds.py` and `conversion_waves.py` draw the datasheet's plots |
 | `tests/` | own tests and planted faults |
-| `doc/` | design review, design failures, crossings and mismatch, the model over 30 seeds, the layout picture |
+| `doc/` | the datasheet with its plots and tables, design review, design failures, crossings and mismatch, the model over 30 seeds, the layout pictures |
 
 ## Not built yet
 
-The sequencer's own bench, reset test and OpenROAD flow, the datasheet, and
-the planted fault that comes with the sequencer bench. Each is an entry of
-`signoff/pending`, as is the latch's residual offset above its budget.
+@@NOTBUILT@@
