@@ -264,3 +264,64 @@ without an error, since ``all`` names every vector in its control language.
 The index slices came out empty and ``wrdata`` wrote no file. The vector is
 now ``time_points``, and ``tools/conversion_waves.py run`` fails when the
 data file or its point count is missing.
+
+Latch output window hidden by a stale copy
+------------------------------------------
+
+``latch_char`` finds the trip point of the latch's first output stage on a
+copy of that stage, and the copy kept the nfet at L = 4 um after the latch
+went to L = 2 um. The latch's comment then claimed 0.16 V between the reset
+HG and the trip at ss cold, but with the copy corrected the window was
+0.137 V at ss_cold, 0.138 V at ff_hot and 0.140 V at tt, against the 0.15 V
+that the output stage needs. Both first-stage nfets are now L = 3 um in the
+schematic and the layout script, which gives 0.166, 0.172 and 0.170 V at
+those corners and 0.156 V at the worst crossing (ff, -40 C, 1.62 V); the
+decided window stays 0.27 V or more. The longer gate loads HG, and
+comparator_resolve on the extracted comparator goes from 41.1 to 48.3 ns at
+ss_cold, against 60 ns (L = 3.5 um gave 51.4 ns). ``tests/run_tests.sh``
+now fails if the copy's sizes differ from the latch's. Runs:
+``signoff sim signoff/odic.toml latch_char --corner ss_cold,ff_hot,tt``,
+the same on ``sweeps/crossings.toml`` at the six crossings, and
+``signoff run signoff/comparator.toml``, on copies with L = 3 and 3.5 um.
+
+Latch calibration leaves a gain error
+-------------------------------------
+
+``latch_char`` leaves -1.31 mV of its 20 mV test offset at ff_hot, and the
+residual scales with the offset: -0.69 mV for 10 mV, -2.44 mV for 40 mV and
++1.31 mV for -20 mV. After calibration the two branches carry unequal
+currents (0.88 and 1.18 uA at ff_hot for 20 mV), so any step that is alike
+on both sides moves SRC1 - SRC2. Copies of the latch with one group of
+switches at a time made ideal split it into terms, in mV at the latch input
+at ff_hot, ss_cold and ss, -40 C, 1.98 V: the opening of S_FB, which steps
+both held M3/M4 gates by -16 to -38 mV and raises the branch currents by
+about 40 %, gives -3.0, -2.1 and -3.4; the narrow S_DIFFMD, whose pfets
+pull SRC down by about 30 mV at every decision, gives +1.3, +2.4 and +1.9;
+every other switch together gives under 0.6, and the loop's finite gain,
+M1's output resistance and the change of loads about 0.3. The figure is
+two large terms of opposite sign that nearly cancel.
+
+Three changes were tried on copies, none adopted:
+
+1. Half-channel dummies on S_FB (gated by cal_n) and on the narrow S_DIFFMD:
+   +0.31, +0.06 and +0.06 mV at those three corners, but -1.06 mV at tt
+   and at ss, 85 C, 1.62 V. Drawn, it kept DRC and LVS clean and slowed
+   comparator_resolve to 53.4 ns at ss_cold.
+2. 10 x 10 um holds from the M3/M4 gates to VDDA, which cut the S_FB step
+   about six times, with the S_DIFFMD dummies: -0.69, +0.06 and -1.06 mV.
+3. The S_FB dummies with the narrow S_DIFFMD resized so that its nfet and
+   pfets inject alike (nfet 1.26 um, pfets 0.42 um): +0.44, +0.56 and
+   +0.31 mV, and every comparator row still met when drawn, but +1.94 mV at
+   ff, -40 C, 1.62 V.
+
+A probe on copies of ``comparator_offset`` with 100 nA drawn from the
+preamplifier's P output, a 10.1 mV offset at the latch input, found that
+the drawn comparator keeps 25 % of it after calibration at ff_hot and 34 %
+at ss, -40 C, 1.98 V, where the schematic comparator keeps 8.5 %, and the
+attempts kept 28 to 33 %. The held state before the decision is alike in
+both, so the extra part arises during regeneration from the latch's
+wiring; it is not located. The comparator's offset row, which includes all
+of this under mismatch, holds within a third of its ±12 mV limit, and the
+latch's 1 mV budget stays open in ``signoff/pending``. These figures are
+from the latch before its output nfets went to L = 3 um; the latch_char
+residual after that change is -1.19 mV at ff_hot.

@@ -246,7 +246,7 @@ def half(one):
         "scs" + one: ("n", 0.42, 0.35, True, hg, "a_d", g11),
         "sfb" + one: ("n", 0.42, 0.5, True, SFB_DRAINS["sfb" + one], "sfb", fb),
         o1 + "_p": ("p", 1, 2, False, "VDDA", "vbp", o1),
-        o1 + "_n": ("n", 0.42, 2, False, o1, hg, "VSSA"),
+        o1 + "_n": ("n", 0.42, 3, False, o1, hg, "VSSA"),
         o1 + "_c": ("n", 0.42, 0.15, False, o1, "cal", "VSSA"),
         o2 + "_p": ("p", 0.84, 0.15, False, "VDDA", o1, o2),
         o2 + "_n": ("n", 0.42, 0.15, False, "VSSA", o1, o2),

@@ -44,7 +44,7 @@ below.
 | VINP, VINN | in | VCM ± vin/2 | differential input, ±1.5 V full scale; the bench drives each from 100 Ω |
 | IBIAS | in | 1 µA into the macro | bias current |
 | clk | in | CMOS | 8 MHz conversion clock, 40 cycles a conversion |
-| rst_n | in | CMOS, active low, asynchronous | holds the tracking state of cycle 35 |
+| rst_n | in | CMOS, active low | asserted at any time, it holds the tracking state of cycle 35; it must be released by a register on clk |
 | en | in | CMOS | low holds the tracking state of cycle 35; conversions run while high |
 | code[9:0] | out | CMOS | result, straight binary, registered in cycle 33 and held until the next |
 | done | out | CMOS | high for one cycle when code is new |
