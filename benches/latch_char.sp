@@ -40,8 +40,8 @@ xln_p outn_b outn vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 a
 xln_n outn_b outn vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * copy of the first output stage for its trip point; keep its sizes equal to xo1p_p and xo1p_n
-xtrip_p trip_out vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrip_n trip_out trip_in vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtrip_p trip_out vbp vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtrip_n trip_out trip_in vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 vtrip trip_in 0 0
 
 .control

@@ -273,16 +273,21 @@ copy of that stage, and the copy kept the nfet at L = 4 um after the latch
 went to L = 2 um. The latch's comment then claimed 0.16 V between the reset
 HG and the trip at ss cold, but with the copy corrected the window was
 0.137 V at ss_cold, 0.138 V at ff_hot and 0.140 V at tt, against the 0.15 V
-that the output stage needs. Both first-stage nfets are now L = 3 um in the
-schematic and the layout script, which gives 0.166, 0.172 and 0.170 V at
-those corners and 0.156 V at the worst crossing (ff, -40 C, 1.62 V); the
-decided window stays 0.27 V or more. The longer gate loads HG, and
-comparator_resolve on the extracted comparator goes from 41.1 to 48.3 ns at
-ss_cold, against 60 ns (L = 3.5 um gave 51.4 ns). ``tests/run_tests.sh``
-now fails if the copy's sizes differ from the latch's. Runs:
-``signoff sim signoff/odic.toml latch_char --corner ss_cold,ff_hot,tt``,
-the same on ``sweeps/crossings.toml`` at the six crossings, and
-``signoff run signoff/comparator.toml``, on copies with L = 3 and 3.5 um.
+that the output stage needs. A higher trip costs decision time, since the
+deciding HG must rise further. The first fix, both first-stage nfets at
+L = 3 um, gave windows of 0.156 V or more but loaded HG, and the crossings
+run put comparator_resolve at 60.4 ns at ss, 85 C, 1.62 V against 60 ns
+(52.8 ns before). The pull-up pfets went to L = 1.5 um instead, with the
+nfets back at L = 2 um: the reset window is 0.162, 0.173 and 0.170 V at
+ss_cold, ff_hot and tt and 0.154 V at the worst crossing (ff, -40 C,
+1.62 V), the decided window 0.256 V or more, and comparator_resolve on the
+extracted comparator 42.8 ns at ss_cold and 55.7 ns at ss, 85 C, 1.62 V
+(a pfet at L = 1 um gave 61.0 ns there). ``tests/run_tests.sh`` now fails
+if the copy's sizes differ from the latch's. Runs on copies of the project:
+``signoff sim signoff/odic.toml latch_char --corner ss_cold,ff_hot,tt``, the
+same on ``sweeps/crossings.toml`` at the six crossings, ``signoff run
+signoff/comparator.toml`` and ``signoff sim sweeps/crossings.toml
+comparator_resolve --corner ss_hot_1v62,ss_cold_1v98``.
 
 Latch calibration leaves a gain error
 -------------------------------------
@@ -323,5 +328,5 @@ both, so the extra part arises during regeneration from the latch's
 wiring; it is not located. The comparator's offset row, which includes all
 of this under mismatch, holds within a third of its ±12 mV limit, and the
 latch's 1 mV budget stays open in ``signoff/pending``. These figures are
-from the latch before its output nfets went to L = 3 um; the latch_char
-residual after that change is -1.19 mV at ff_hot.
+from the latch before its output stage changed (Latch output window hidden
+by a stale copy); ``latch_char`` gives -1.31 mV at ff_hot after it, as before.

@@ -98,13 +98,14 @@ xsfb2 hg2 sfb fb2 VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.12 as=
 xsb1 g3 a_late vbp VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsb2 g4 a_late vbp VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* output stage: a vbp unit pulls up against a long regular nfet, so the trip is V_GS of that
-* nfet at 0.5 uA; L=3 keeps it 0.166 V above the reset HG at ss cold and 0.156 V at ff cold
-* 1.62 V, where L=2 left 0.137 V; a longer nfet loads HG and slows the decision
-xo1p_p o1p vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xo1p_n o1p hg2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xo1n_p o1n vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xo1n_n o1n hg1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=3 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* output stage: a pfet from vbp pulls up against a long regular nfet, so the trip is V_GS of
+* that nfet at the pfet's current; the pfet at L=1.5 (about 4/3 of a vbp unit) keeps the trip 0.16 V
+* above the reset HG at ss cold and 0.154 V at ff cold 1.62 V, where L=2 left 0.137 V; a
+* higher trip or a longer nfet on HG slows the decision
+xo1p_p o1p vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo1p_n o1p hg2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xo1n_p o1n vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xo1n_n o1n hg1 VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * HG rests near the trip in calibration, so the first stage is held low there to keep the
 * inverters after it out of their crossover current
 xo1p_c o1p cal VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

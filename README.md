@@ -318,4 +318,10 @@ waveforms (ramp, coherent tone or DC inputs) that the model bench uses.
 
 ## Not built yet
 
-@@NOTBUILT@@
+Every row, view and planted fault of the specification is built. The
+latch's residual offset after calibration stays above the architecture's
+1 mV budget and is the one entry of `signoff/pending`, with its analysis and
+three attempts in [doc/failures.rst](doc/failures.rst) ("Latch calibration
+leaves a gain error"). Only the comparator is drawn: the DAC arrays, the
+switches, the bias, the input buffers and the macro's top cell are
+schematics, and the paper's low-power 8-bit mode is not built.
