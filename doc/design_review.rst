@@ -204,8 +204,8 @@ stands in ``signoff/pending``.
        simulations of the DAC under that header. The datasheet states
        the DNL that the older set's coefficient would give.
      - ``model_dnl`` (30 seeds at ss_cold and ff_hot); the datasheet, from
-       ``make model-oldmim`` (worst of 30 seeds 1.25 LSB at both corners
-       with the older coefficient).
+       ``make model-oldmim`` (worst of 30 seeds 1.27 and 1.36 LSB at
+       ss_cold and ff_hot with the older coefficient).
    * - 19
      - serious
      - The DAC and the preamplifier settle in series in the A phase. After

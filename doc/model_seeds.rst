@@ -28,169 +28,169 @@ Run of 2026-12-25, the model with the comparator extracted from its layout, 30 s
      - SNDR (dB) ``ss_cold``
      - DNL (LSB) ``ss_cold``
    * - lowest SNDR, worst DNL
-     - 60.58
-     - 0.266
-     - 60.54
+     - 60.68
+     - 0.281
+     - 60.55
      - 0.250
    * - median
-     - 60.75
+     - 60.74
      - 0.133
      - 60.65
-     - 0.109
+     - 0.117
    * - highest SNDR, best DNL
-     - 60.86
-     - 0.109
-     - 60.73
-     - 0.078
+     - 60.83
+     - 0.094
+     - 60.75
+     - 0.094
    * - 1
      - 60.74
      - 0.109
-     - 60.64
-     - 0.109
+     - 60.61
+     - 0.094
    * - 2
      - 60.74
-     - 0.125
-     - 60.65
+     - 0.109
+     - 60.60
      - 0.109
    * - 3
-     - 60.76
-     - 0.141
-     - 60.67
-     - 0.141
+     - 60.73
+     - 0.125
+     - 60.64
+     - 0.109
    * - 4
-     - 60.58
-     - 0.266
-     - 60.57
+     - 60.71
+     - 0.281
+     - 60.64
      - 0.250
    * - 5
-     - 60.75
-     - 0.125
-     - 60.66
+     - 60.73
+     - 0.109
+     - 60.65
      - 0.109
    * - 6
-     - 60.77
-     - 0.125
-     - 60.62
+     - 60.75
+     - 0.141
+     - 60.58
      - 0.109
    * - 7
      - 60.69
-     - 0.125
-     - 60.62
+     - 0.141
+     - 60.63
      - 0.109
    * - 8
-     - 60.65
-     - 0.156
-     - 60.59
-     - 0.156
-   * - 9
      - 60.71
-     - 0.156
-     - 60.63
      - 0.141
+     - 60.67
+     - 0.141
+   * - 9
+     - 60.68
+     - 0.141
+     - 60.62
+     - 0.156
    * - 10
      - 60.71
      - 0.141
-     - 60.65
-     - 0.141
-   * - 11
-     - 60.77
+     - 60.63
      - 0.125
-     - 60.56
-     - 0.109
+   * - 11
+     - 60.73
+     - 0.094
+     - 60.64
+     - 0.125
    * - 12
      - 60.75
-     - 0.156
+     - 0.109
+     - 60.63
+     - 0.125
+   * - 13
+     - 60.77
+     - 0.141
      - 60.66
      - 0.094
-   * - 13
-     - 60.74
-     - 0.156
-     - 60.65
-     - 0.125
    * - 14
-     - 60.76
+     - 60.77
      - 0.141
-     - 60.70
+     - 60.71
      - 0.125
    * - 15
-     - 60.69
-     - 0.203
-     - 60.67
-     - 0.188
-   * - 16
-     - 60.76
-     - 0.141
      - 60.70
+     - 0.187
+     - 60.65
+     - 0.172
+   * - 16
+     - 60.72
+     - 0.141
+     - 60.65
      - 0.109
    * - 17
-     - 60.72
-     - 0.172
-     - 60.61
-     - 0.156
-   * - 18
-     - 60.86
+     - 60.71
      - 0.109
-     - 60.65
+     - 60.66
      - 0.094
-   * - 19
+   * - 18
      - 60.83
      - 0.109
-     - 60.66
+     - 60.75
+     - 0.094
+   * - 19
+     - 60.79
+     - 0.125
+     - 60.67
      - 0.094
    * - 20
-     - 60.72
-     - 0.172
-     - 60.60
+     - 60.70
+     - 0.187
+     - 60.61
      - 0.172
    * - 21
-     - 60.79
-     - 0.109
-     - 60.73
-     - 0.094
-   * - 22
-     - 60.77
-     - 0.109
-     - 60.71
-     - 0.078
-   * - 23
-     - 60.82
-     - 0.109
-     - 60.69
-     - 0.094
-   * - 24
-     - 60.82
-     - 0.125
-     - 60.66
-     - 0.109
-   * - 25
-     - 60.78
-     - 0.156
-     - 60.70
-     - 0.141
-   * - 26
-     - 60.82
-     - 0.109
-     - 60.73
-     - 0.094
-   * - 27
-     - 60.67
-     - 0.234
-     - 60.54
-     - 0.219
-   * - 28
-     - 60.77
+     - 60.75
      - 0.109
      - 60.64
      - 0.109
-   * - 29
-     - 60.75
-     - 0.156
-     - 60.63
-     - 0.141
-   * - 30
-     - 60.75
+   * - 22
+     - 60.77
+     - 0.094
+     - 60.70
      - 0.109
-     - 60.65
+   * - 23
+     - 60.80
+     - 0.109
+     - 60.73
+     - 0.094
+   * - 24
+     - 60.79
+     - 0.141
+     - 60.72
      - 0.125
+   * - 25
+     - 60.74
+     - 0.125
+     - 60.72
+     - 0.141
+   * - 26
+     - 60.82
+     - 0.141
+     - 60.69
+     - 0.094
+   * - 27
+     - 60.69
+     - 0.219
+     - 60.55
+     - 0.203
+   * - 28
+     - 60.78
+     - 0.094
+     - 60.64
+     - 0.141
+   * - 29
+     - 60.72
+     - 0.141
+     - 60.64
+     - 0.156
+   * - 30
+     - 60.72
+     - 0.125
+     - 60.66
+     - 0.141
 
 .. end model seeds table

@@ -187,9 +187,9 @@ bench's measurements (`benches/adc_metrics.py`) have their own tests in
 `model_agreement` runs the `adc_codes` deck with its checks and the model on
 the eight inputs that the deck printed, at the same corner. Outside CI,
 `make model-seeds` gives SNDR and DNL over 30 seeds at tt and ss_cold,
-recorded in [doc/model_seeds.rst](doc/model_seeds.rst): SNDR from 60.58 to
-60.86 dB at tt and 60.54 to 60.73 dB at ss_cold, worst DNL 0.266 and
-0.250 LSB (run of 2026-12-25).
+recorded in [doc/model_seeds.rst](doc/model_seeds.rst): SNDR from 60.68 to
+60.83 dB at tt and 60.55 to 60.75 dB at ss_cold, worst DNL 0.281 and
+0.250 LSB (run of 2026-12-25, after the latch's output stage changed).
 
 ### The sequencer
 

@@ -203,8 +203,8 @@ from the same run: SNDR 60.79 dB, SFDR 81.9 dB, ENOB 9.80 bits.
 
 Each seed with its own capacitor weights, comparator offset and noise draws,
 from `make model-seeds` (run folder `build/model-seeds`, 2026-12-25). SNDR
-spans 60.58 to 60.86 dB at tt and 60.54 to 60.73 dB at ss_cold, and the
-worst DNL is 0.266 and 0.250 LSB. The table is in
+spans 60.68 to 60.83 dB at tt and 60.55 to 60.75 dB at ss_cold, and the
+worst DNL is 0.281 and 0.250 LSB. The table is in
 [model_seeds.rst](model_seeds.rst).
 
 ### One conversion on transistors
@@ -229,19 +229,19 @@ connection. The table with every row is [power_by_block.rst](power_by_block.rst)
 
 | Block or source | Power (µW) |
 |---|---|
-| Comparator, preamplifier and latch together | 14.66 |
+| Comparator, preamplifier and latch together | 14.86 |
 | Bias | 2.71 |
 | DAC switch drivers, both halves | 0.26 |
 | Control input buffers (16) | 0.49 |
 | Reference (VREFP) | 1.71 |
 | Common mode (VCM) | 0.06 |
 | Bias current (IBIAS, 1 µA) | 0.64 |
-| Analog macro | 20.53 |
+| Analog macro | 20.73 |
 | Sequencer, routed, OpenSTA at typical | 35.2 |
 
 The comparator's preamplifier and latch share one VDDA net in the extracted
 netlist, so they are given together. The gear run's total lies within
-0.1 % of the trapezoidal run that the power row judges (20.55 µW). The
+0.1 % of a trapezoidal run of the same deck (20.75 µW, `build/gear-base`). The
 sequencer's power comes from OpenSTA with the tt_025C_1v80 Liberty on the
 routed block and its extracted parasitics, with the switching activity of
 every pin from a VCD of the routed netlist simulated in Icarus with the
@@ -322,10 +322,10 @@ seed's own codes, so both columns below come from the same bench.
 
 | Corner | MIM matching | Worst DNL (LSB) | Median DNL (LSB) | Seeds over 0.6 LSB |
 |---|---|---|---|---|
-| ss_cold | combined models | 0.250 | 0.109 | 0 |
-| ss_cold | older library | 1.250 | 0.531 | 13 |
-| ff_hot | combined models | 0.234 | 0.141 | 0 |
-| ff_hot | older library | 1.250 | 0.563 | 13 |
+| ss_cold | combined models | 0.250 | 0.117 | 0 |
+| ss_cold | older library | 1.266 | 0.523 | 13 |
+| ff_hot | combined models | 0.266 | 0.141 | 0 |
+| ff_hot | older library | 1.360 | 0.578 | 15 |
 
 With the older set's matching the 4 x 4 µm unit would not hold the 0.6 LSB
 row, and the main MSB step would need units about 36 times the area for
