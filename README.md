@@ -47,12 +47,10 @@ cycle 33 and held on ``dac[9:0]`` until the top plates are clamped again.
 
 ## Results
 
-The analog and model figures are from `signoff run signoff/odic.toml` and
-`signoff run signoff/comparator.toml` (signoff 1.6c), run by `.ci/run` on a
-clean clone on 2026-12-25 with 8 cores. The sequencer's rows are from
-`signoff sim signoff/odic.toml seq_bench|seq_reset|seq_flow --corner tt` on
-the same day (run folders `build/seqbench-sim2`, `build/seqreset-sim`,
-`build/seqflow-sim2`). All are for nominal devices except the rows
+Figures from `signoff run signoff/odic.toml` and `signoff run
+signoff/comparator.toml` (signoff 1.6c), run by `.ci/run` on a clean clone
+of commit 8aa73f2 on 2026-12-25 with 8 cores; both ended in SIGNOFF PASS.
+All are for nominal devices except the rows
 that take 30 fixed-seed mismatch samples (comparator_offset and
 model_dnl). Noise figures are estimates from `.noise`, since ngspice
 devices are silent in transient.
@@ -66,20 +64,20 @@ loads. The column "From" says whether a figure comes from transistors with
 the extracted comparator, from the DAC's schematic alone, or from the
 model. signoff prints these rows as "met on the schematic" because the
 decks also hold schematic cells (the bias and the input buffers); each
-run's `cells.spice` holds the extracted comparator. CI took 959 s in all,
-913 s of it for `signoff/odic.toml`.
+run's `cells.spice` holds the extracted comparator. CI took 1587 s in all,
+1511 s of it for `signoff/odic.toml`.
 
 | Row | Limit | tt | ss_cold | ff_hot | From | Status |
 |---|---|---|---|---|---|---|
 | codes_typical, code error (LSB) | ≤ 1 | 0 | | | transistors, extracted comparator | met |
 | codes_corners, code error (LSB) | ≤ 1 | 0 | 0 | 0 | transistors, extracted comparator | met |
-| power_analog, analog macro power (µW) | ≤ 60 | 20.6 | | | transistors, extracted comparator | met |
+| power_analog, analog macro power (µW) | ≤ 60 | 20.7 | | | transistors, extracted comparator | met |
 | comparator_noise, input-referred (µV rms, estimate) | ≤ 600 (stretch 400) | 142.3 | 103.5 | 195.0 | extracted comparator | met, stretch met |
-| comparator_offset, mean ± 3σ of 30 seeds (mV) | ±12 | | -4.02 to 3.73 | -3.70 to 3.40 | extracted comparator | met |
-| comparator_resolve, 1.5 mV after full scale (ns) | ≤ 60 | | 41.1 | | extracted comparator, in both configurations | met |
+| comparator_offset, mean ± 3σ of 30 seeds (mV) | ±12 | | -3.45 to 3.14 | -3.01 to 2.76 | extracted comparator | met |
+| comparator_resolve, 1.5 mV after full scale (ns) | ≤ 60 | | 42.8 | | extracted comparator, in both configurations | met |
 | latch_cal_stability, phase margin (deg) | ≥ 45 | 70.9 | 69.7 | 70.5 | extracted comparator | met |
-| latch_cal_startup, spread of the held gates (mV) | ≤ 1 | 0.361 | 0.373 | 0.832 | extracted comparator | met |
-| model_dnl, worst DNL of 30 seeds (LSB) | ≤ 0.6 | | 0.250 | 0.234 | model | met |
+| latch_cal_startup, spread of the held gates (mV) | ≤ 1 | 0.358 | 0.372 | 0.850 | extracted comparator | met |
+| model_dnl, worst DNL of 30 seeds (LSB) | ≤ 0.6 | | 0.250 | 0.266 | model | met |
 | model_sndr, -1 dBFS at 99.56 kHz (dB) | ≥ 58 (stretch 59.5) | 60.79 | 60.68 | 60.66 | model | met, stretch met |
 | model_agreement, model against transistor codes (LSB) | ≤ 1 | 0 | 0 | 0 | model and transistors | met |
 | dac_settling_residue, bit-8 trial at the fire instant (LSB), own row | ≤ 0.1 | 0.020 | 0.047 | 0.007 | transistors, extracted comparator | met |
@@ -98,9 +96,9 @@ are below. The mismatch rows give the worst of 30 seeds.
 
 | Model figure | tt | ss_cold | ff_hot | ss_cold, 30 seeds | ff_hot, 30 seeds |
 |---|---|---|---|---|---|
-| DNL, worst (LSB) | 0.125 | 0.078 | 0.125 | 0.250 | 0.234 |
-| INL, worst, endpoint fit (LSB) | 0.093 | 0.063 | 0.093 | 0.163 | 0.199 |
-| SNDR (dB) | 60.79 | 60.68 | 60.66 | 60.54 | 60.44 |
+| DNL, worst (LSB) | 0.125 | 0.078 | 0.125 | 0.250 | 0.266 |
+| INL, worst, endpoint fit (LSB) | 0.093 | 0.063 | 0.093 | 0.172 | 0.203 |
+| SNDR (dB) | 60.79 | 60.68 | 60.66 | 60.55 | 60.51 |
 | SFDR (dB) | 81.9 | 75.7 | 82.3 | | |
 | ENOB (bits) | 9.80 | 9.79 | 9.78 | | |
 
@@ -140,7 +138,7 @@ and channels below mirror about it. `signoff/comparator.toml` checks the cell
 with Magic's full rules and the kit's KLayout deck (no error), matches it
 against the schematic of the preamplifier and latch with netgen, and
 extracts 847 fF of wiring. On that extracted cell, comparator_resolve
-gives 41.1 ns at ss_cold. The planted layout fault
+gives 42.8 ns at ss_cold. The planted layout fault
 `tests/faults/layout_finger.patch` leaves one finger of the input pair out
 and fails LVS.
 
@@ -226,22 +224,26 @@ of the specification's ranges (slow devices cold at 1.98 V and hot at
 1.62 V, fast devices cold and hot at 1.62 V, and the passives against the
 transistors at both ends) and `adc_codes` at ff, 85 C, 1.62 V out to codes
 3 and 1020; `make mismatch` runs `adc_codes` at tt over five seeds. The
-crossings were run again on 2026-12-25 after C_L went to 5 x 5 um, and that
-run, with the extracted comparator, is recorded in
+crossings were run again on 2026-12-25 after the latch's output stage
+changed, and that run, with the extracted comparator, is recorded in
 [doc/crossings.rst](doc/crossings.rst) with the command of each run. Every
 code is exact, and every figure meets its limit except the latch's residual
 offset against its 20 mV test offset in `latch_char` (schematic latch):
 -1.44 mV at ss, -40 C, 1.98 V and -1.31 mV at ff, 85 C, 1.98 V with high
 passives, as at ff_hot, against the architecture's 1 mV latch budget. It
-stays in `signoff/pending`; `comparator_offset` holds -3.88 to 3.67 mV at
-the first of those crossings, against ±12 mV. The one crossing that broke
+stays in `signoff/pending`; `comparator_offset` held -3.88 to 3.67 mV at
+the first of those crossings, against ±12 mV, in a run before the output
+stage changed. The slowest decision is 55.7 ns at ss, 85 C, 1.62 V and the
+smallest output window 154 mV at ff, -40 C, 1.62 V (Design failures,
+"Latch output window hidden by a stale copy"). The one crossing that broke
 a block, top plates dipping to -0.295 V at ss, -40 C, 1.98 V, was mended
 with stronger main-bit drivers and is kept as the row top_plate_low of
 `signoff/cdac_crossing.toml`, which CI runs.
 
-Rows marked pending stand in `signoff/pending` with their reason. A run
-ends in SIGNOFF OPEN while any item is pending. Only SIGNOFF PASS, the last
-line of `signoff run`, is signed off.
+Items not met or not built stand in `signoff/pending` with their reason,
+and `.ci/run` prints that list. A row of a configuration that is pending
+ends its run in SIGNOFF OPEN. Only SIGNOFF PASS, the last line of `signoff
+run`, is signed off.
 
 ## Using it
 

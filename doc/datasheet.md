@@ -23,8 +23,8 @@ plates sit at VCM. Ten bit cycles then resolve the code from the MSB down.
 | Full scale | ±1.5 V differential | 1.5 V reference, 1 LSB = 2.93 mV |
 | SNDR | 60.66 dB worst, 60.79 dB at tt | model, -1 dBFS at 99.56 kHz, nominal devices |
 | ENOB | 9.78 bits worst | model, same tone |
-| DNL | 0.25 LSB | model, worst of 30 seeds at ss_cold and ff_hot |
-| Analog power | 20.6 µW | transistors at tt, every bench source that feeds the macro |
+| DNL | 0.27 LSB | model, worst of 30 seeds at ss_cold and ff_hot |
+| Analog power | 20.7 µW | transistors at tt, every bench source that feeds the macro |
 | Sequencer power | 35.2 µW | OpenSTA at typical on the routed block |
 | Supply, temperature | 1.62 to 1.98 V, -40 to 85 C | |
 
@@ -117,27 +117,26 @@ layout with wiring capacitance, inside a schematic of the rest of the
 macro; "schematic" means no drawn cell is involved. Noise figures are
 estimates from `.noise`, since ngspice devices are silent in transient.
 
-The analog and model figures come from `signoff run signoff/odic.toml` and
-`signoff run signoff/comparator.toml`, run by `.ci/run` on a clean clone of
-commit b70dcdd on 2026-12-25 (8 cores, 948 s in all). The sequencer's
-figures come from `signoff sim signoff/odic.toml seq_bench|seq_reset|seq_flow --corner tt`
-on 2026-12-25 (run folders `build/seqbench-sim2`, `build/seqreset-sim` and
-`build/seqflow-sim2`), on 8 cores shared with other runs.
+Every figure of the table comes from `signoff run` on
+`signoff/odic.toml`, `signoff/comparator.toml` and
+`signoff/cdac_crossing.toml`, run by `.ci/run` on a clean clone of commit
+8aa73f2 on 2026-12-25 (8 cores, 1587 s in all). All three ended in SIGNOFF
+PASS.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
 | codes_typical, code error on 8 DC inputs (LSB) | ≤ 1 | 0 | | | transistors, extracted |
 | codes_corners, code error on 8 DC inputs (LSB) | ≤ 1 | 0 | 0 | 0 | transistors, extracted |
-| power_analog, analog macro power (µW) | ≤ 60 | 20.6 | | | transistors, extracted |
+| power_analog, analog macro power (µW) | ≤ 60 | 20.7 | | | transistors, extracted |
 | comparator_noise, input-referred (µV rms, estimate) | ≤ 600, stretch 400 | 142.3 | 103.5 | 195.0 | extracted |
-| comparator_offset, mean ± 3σ of 30 seeds (mV) | ±12 | | -4.02 to 3.73 | -3.70 to 3.40 | extracted |
-| comparator_resolve, 1.5 mV after a full-scale decision (ns) | ≤ 60 | | 41.1 | | extracted |
+| comparator_offset, mean ± 3σ of 30 seeds (mV) | ±12 | | -3.45 to 3.14 | -3.01 to 2.76 | extracted |
+| comparator_resolve, 1.5 mV after a full-scale decision (ns) | ≤ 60 | | 42.8 | | extracted |
 | latch_cal_stability, phase margin of the calibration loop (deg) | ≥ 45 | 70.9 | 69.7 | 70.5 | extracted |
-| latch_cal_startup, spread of the held gates from either rail (mV) | ≤ 1 | 0.361 | 0.373 | 0.832 | extracted |
-| model_dnl, worst DNL of 30 seeds (LSB) | ≤ 0.6 | | 0.250 | 0.234 | model |
+| latch_cal_startup, spread of the held gates from either rail (mV) | ≤ 1 | 0.358 | 0.372 | 0.850 | extracted |
+| model_dnl, worst DNL of 30 seeds (LSB) | ≤ 0.6 | | 0.250 | 0.266 | model |
 | model_sndr, -1 dBFS tone at 99.56 kHz (dB) | ≥ 58, stretch 59.5 | 60.79 | 60.68 | 60.66 | model |
 | model_agreement, model against transistor codes (LSB) | ≤ 1 | 0 | 0 | 0 | model and transistors, extracted |
-| sequencer_bench, failed checks of the bench around the model | 0 | 0 of 4,123 | | | RTL and model |
+| sequencer_bench, failed checks of the bench around the model | 0 | 0 | | | RTL and model |
 | sequencer_reset, outputs unknown after reset in Icarus | 0 | 0 | | | RTL |
 | sequencer_route, DRC and routing violations | 0 | 0 | | | routed sequencer |
 | sequencer_slack_slow, worst setup or hold slack, 5 % derate (ns) | ≥ 0 | 0.429 | | | routed sequencer, slow Liberty |
@@ -262,7 +261,7 @@ Odic has a single preamplifier with a gain near 3 and a bandwidth-limiting
 output capacitor, and no auto-zero capacitors. The preamplifier's own offset
 is set by its sizing and is calibrated out with the latch's. Ten bits at
 2.93 mV an LSB need far less gain than twelve bits at 1 V, so one stage is
-enough for the decision time (41.1 ns for 1.5 mV after a full-scale
+enough for the decision time (42.8 ns for 1.5 mV after a full-scale
 decision at ss_cold, against 60 ns).
 
 **The latch's polarity is flipped.** The preamplifier's output sits near
