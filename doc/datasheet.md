@@ -164,6 +164,7 @@ steps an LSB with the model's noise on. The histogram alone leaves about
 0.1 LSB of scatter in the worst code, so these nominal figures are mostly
 that scatter.
 
+### Sequencer verification
 
 The sequencer's bench (`benches/seq_bench.sv`) drives the model with
 ideal parameters, so that every miss is the logic's. It compares every
@@ -177,7 +178,7 @@ on bit 5 alone of another, resets the sequencer in mid-conversion and holds
 en low for 50 and for 3 cycles. The planted fault
 `tests/faults/sequencer_release.patch` releases the bottom plates one cycle
 before top_short opens, and the bench then counts 419 failures (every
-conversion reads code 0). The reset test (`benches/seq_reset.sv`) runs the
+conversion without a stalled bit reads code 0). The reset test (`benches/seq_reset.sv`) runs the
 sequencer in Icarus from reset through one conversion with every input
 driven and finds no output bit at x or z.
 
