@@ -165,8 +165,9 @@ def block_parameters(folder, header, cells, temperature):
     return params, sources, table
 
 
-def write_parameters(path, params, sources, table, seed):
-    lines = ["# Odic model parameters, written by benches/model.py from this run's block simulations"]
+def write_parameters(path, params, sources, table, seed,
+                     title="written by benches/model.py from this run's block simulations"):
+    lines = [f"# Odic model parameters, {title}"]
     for name, value in params.items():
         lines.append(f"{name} {value:.9g}  # {sources[name]}")
     lines.append(f"seed {seed}")
@@ -190,6 +191,14 @@ def run_model(params_file, folder, mode, supply, extra=()):
     if run.returncode != 0:
         raise BenchError(f"the model exited with {run.returncode} in {mode} mode; see {log}")
     return out
+
+
+def run_ramp(params_file, folder, supply):
+    """Codes and linearity of the code-density ramp."""
+    ramp = adc_metrics.read_codes(run_model(params_file, folder, "ramp", supply,
+                                            [f"+ramp_per_lsb={RAMP_PER_LSB}",
+                                             f"+ramp_overrange_lsb={RAMP_OVERRANGE_LSB}"]))
+    return ramp, adc_metrics.ramp_metrics([row.vin for row in ramp], [row.code for row in ramp])
 
 
 def environment():
@@ -226,10 +235,7 @@ def main():
     folder, header, cells, supply, temperature, seed = environment()
     params_file = prepare(folder, header, cells, temperature, seed)
 
-    ramp = adc_metrics.read_codes(run_model(params_file, folder, "ramp", supply,
-                                            [f"+ramp_per_lsb={RAMP_PER_LSB}",
-                                             f"+ramp_overrange_lsb={RAMP_OVERRANGE_LSB}"]))
-    linearity = adc_metrics.ramp_metrics([row.vin for row in ramp], [row.code for row in ramp])
+    ramp, linearity = run_ramp(params_file, folder, supply)
     sine = adc_metrics.read_codes(run_model(params_file, folder, "sine", supply,
                                             [f"+sine_count={SINE_COUNT}", f"+sine_cycles={SINE_CYCLES}",
                                              "+sine_dbfs=-1"]))

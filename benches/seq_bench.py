@@ -9,6 +9,8 @@ import sys
 import time
 from pathlib import Path
 
+import model
+
 ROOT = Path(__file__).resolve().parents[1]
 
 # The sequencer comes last, so that it takes the model's timescale.
@@ -49,15 +51,12 @@ class BenchError(Exception):
 
 
 def write_parameters(path):
-    lines = ["# Ideal model parameters, written by benches/seq_bench.py", "seed 1"]
-    for name, value in IDEAL.items():
-        lines.append(f"{name} {value:.12g}")
+    params = dict(IDEAL)
     for side in "pn":
         for group, units in UNITS.items():
-            lines.append(f"weight_{side}_{group} {units / TOTAL_UNITS:.12g}")
-    for volts, seconds in TRACK_TABLE:
-        lines.append(f"track_tau_s {volts:.4f} {seconds:.6g}")
-    path.write_text("\n".join(lines) + "\n")
+            params[f"weight_{side}_{group}"] = units / TOTAL_UNITS
+    model.write_parameters(path, params, dict.fromkeys(params, "ideal"), TRACK_TABLE, 1,
+                           title="ideal, written by benches/seq_bench.py")
 
 
 def build(folder):

@@ -465,6 +465,18 @@ module seq_bench;
                         dac, done));
     endtask
 
+    // A conversion stopped by en low from a given cycle, then the conversion after it
+    task automatic stop_with_en(input int stopped, input int from_cycle, input int low_cycles, input int next);
+        wait_cycle(0);
+        apply(centre_of(stopped), '0);
+        wait_cycle(from_cycle);
+        en = 1'b0;
+        planned_stops++;
+        repeat (low_cycles) @(negedge clk);
+        en = 1'b1;
+        convert(centre_of(next), '0);
+    endtask
+
     initial begin
         int centres[10];
 
@@ -506,24 +518,10 @@ module seq_bench;
         convert(centre_of(300), '0);
 
         // en low through the bit cycles for longer than a conversion
-        wait_cycle(0);
-        apply(centre_of(450), '0);
-        wait_cycle(18);
-        en = 1'b0;
-        planned_stops++;
-        repeat (50) @(negedge clk);
-        en = 1'b1;
-        convert(centre_of(800), '0);
+        stop_with_en(450, 18, 50, 800);
 
         // en low in the last B phase, the edge that would register the code
-        wait_cycle(0);
-        apply(centre_of(100), '0);
-        wait_cycle(32);
-        en = 1'b0;
-        planned_stops++;
-        repeat (3) @(negedge clk);
-        en = 1'b1;
-        convert(centre_of(101), '0);
+        stop_with_en(100, 32, 3, 101);
 
         // One more cycle so that the last conversion's clamp has been sampled
         @(negedge clk);

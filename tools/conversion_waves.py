@@ -8,6 +8,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import model  # noqa: E402
+
 # Input 7 sits at the centre of code 852 (+0.998 V), whose bits change seven times
 INPUT = 7
 CLOCK = 125e-9
@@ -196,16 +200,14 @@ def cycle_start(cycle):
     return TRACK_START + ((cycle - TRACK_CYCLE) % CYCLES) * CLOCK
 
 
-def printed(folder):
-    values = {}
-    for line in (folder / "run.log").read_text(errors="replace").splitlines():
-        match = re.match(r"^(\w+) = (\S+)$", line.strip())
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise GearError(f"{folder / 'run.log'}: {match.group(1)} printed as {match.group(2)!r}") from None
-    return values
+def printed(log):
+    """Figures that a run printed, read as the model bench reads its decks' output."""
+    if not log.is_file():
+        raise GearError(f"{log} is missing")
+    try:
+        return model.figures(log.read_text(errors="replace"), log)
+    except model.BenchError as error:
+        raise GearError(str(error)) from None
 
 
 def checked(folder):
@@ -213,7 +215,7 @@ def checked(folder):
     import numpy
 
     waves = read_waves(folder)
-    values = printed(folder)
+    values = printed(folder / "run.log")
     for name in (f"code_{INPUT}", f"input_{INPUT}"):
         if name not in values:
             raise GearError(f"{folder / 'run.log'} printed no {name}")

@@ -75,12 +75,6 @@ def supply_of(run):
     return {name: float(value) for name, value in found.items()}
 
 
-def ramp_dnl(params, folder, supply):
-    options = [f"+ramp_per_lsb={model.RAMP_PER_LSB}", f"+ramp_overrange_lsb={model.RAMP_OVERRANGE_LSB}"]
-    codes = adc_metrics.read_codes(model.run_model(params, folder, "ramp", supply, options))
-    return codes, adc_metrics.ramp_metrics([row.vin for row in codes], [row.code for row in codes])
-
-
 def sample_figures(run_dir, corner, number):
     # The model bench runs in its own folder, so every path it is given is absolute
     run_dir = run_dir.resolve()
@@ -99,13 +93,13 @@ def sample_figures(run_dir, corner, number):
     original = adc_metrics.read_codes(run / "codes_ramp.txt")
     check = folder / "unscaled"
     check.mkdir(exist_ok=True)
-    again, unscaled = ramp_dnl(run / "model_params.txt", check, supply)
+    again, unscaled = model.run_ramp(run / "model_params.txt", check, supply)
     if [row.code for row in again] != [row.code for row in original]:
         raise OldMimError(f"the model rerun in {check} does not reproduce {run / 'codes_ramp.txt'}")
 
     params = folder / "model_params.txt"
     scaled_params(run / "model_params.txt", nominal, params)
-    _, scaled = ramp_dnl(params, folder, supply)
+    _, scaled = model.run_ramp(params, folder, supply)
     return {"seed": int(seed.group(1)), "unscaled": unscaled, "scaled": scaled}
 
 

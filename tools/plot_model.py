@@ -2,7 +2,6 @@
 """Transfer, DNL, INL and spectrum of the model's run at tt."""
 
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -12,22 +11,10 @@ import numpy
 from plotting import RunError, footer, main_guard, need, plt, run_date, save
 
 import adc_metrics
+import model
 
 SAMPLE_RATE = 200e3
 FULL_SCALE_POWER = adc_metrics.FULL_SCALE ** 2 / 2
-PRINTED = re.compile(r"^(\w+) = (\S+)$")
-
-
-def printed(log):
-    values = {}
-    for line in need(log).read_text(errors="replace").splitlines():
-        match = PRINTED.match(line.strip())
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise RunError(f"{log}: {match.group(1)} printed as {match.group(2)!r}") from None
-    return values
 
 
 def check(values, name, ours, tolerance, log):
@@ -134,7 +121,7 @@ def main():
     run = folder / "spec" / "model" / "tt"
     log = run / "command.log"
     date = run_date(folder, log=log)
-    values = printed(log)
+    values = model.figures(need(log).read_text(errors="replace"), log)
 
     ramp = adc_metrics.read_codes(need(run / "codes_ramp.txt"))
     linearity = adc_metrics.ramp_metrics([row.vin for row in ramp], [row.code for row in ramp])
@@ -151,4 +138,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main_guard("plot_model", main)
+    main_guard("plot_model", main, model.BenchError)

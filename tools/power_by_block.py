@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """Analog power by block from the gear run of adc_codes, written to doc/power_by_block.rst."""
 
-import re
 import sys
 import textwrap
 from pathlib import Path
 
-from conversion_waves import BLOCKS, SOURCES
+from conversion_waves import BLOCKS, SOURCES, GearError, printed
 from crossings import list_table
 
 # The blocks' VDDA currents must add up to the supply's own, and the rows to the deck's
@@ -30,20 +29,6 @@ SOURCE_ROWS = [
 
 class PowerError(Exception):
     pass
-
-
-def printed(log):
-    if not log.is_file():
-        raise PowerError(f"{log} is missing")
-    values = {}
-    for line in log.read_text(errors="replace").splitlines():
-        match = re.match(r"^(\w+) = (\S+)$", line.strip())
-        if match:
-            try:
-                values[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise PowerError(f"{log}: {match.group(1)} printed as {match.group(2)!r}") from None
-    return values
 
 
 def need(values, name, log):
@@ -123,5 +108,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (PowerError, OSError) as error:
+    except (PowerError, GearError, OSError) as error:
         sys.exit(f"power_by_block: {error}")
