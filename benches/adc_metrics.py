@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Static and dynamic figures of the converter from its output codes."""
+"""Static and dynamic figures of the converter from its output codes, in 10-bit or 8-bit mode."""
 
 import argparse
 import cmath
@@ -20,7 +20,10 @@ TONE_BIN = 2039
 HARMONICS = range(2, 6)
 STEP_TOLERANCE = 0.01
 
-Conversion = namedtuple("Conversion", "index vin code unresolved")
+# The 8-bit result is code[9:2], so an 8-bit code is a 10-bit one over 4
+RESOLUTIONS = (8, 10)
+
+Conversion = namedtuple("Conversion", "index vin code unresolved mode8 sampled_s")
 
 INTEGER = re.compile(r"[+-]?\d+")
 
@@ -29,8 +32,30 @@ class MetricsError(Exception):
     pass
 
 
-def ideal_code(vin):
-    return min(max(math.floor((vin + FULL_SCALE) / LSB), 0), TOP_CODE)
+def scale(bits):
+    """(codes, top code, LSB in volts, mid code) at a resolution."""
+    if bits not in RESOLUTIONS:
+        raise MetricsError(f"resolution of {bits} bits is not one of {RESOLUTIONS}")
+    codes = 1 << bits
+    return codes, codes - 1, 2 * FULL_SCALE / codes, (codes - 1) / 2
+
+
+def ideal_code(vin, bits=BITS):
+    _, top, lsb, _ = scale(bits)
+    return min(max(math.floor((vin + FULL_SCALE) / lsb), 0), top)
+
+
+def at_resolution(codes, bits):
+    """Converter codes (10-bit words) as codes of the given resolution. The bits below it must
+    be zero, as an 8-bit conversion leaves them."""
+    scale(bits)
+    _check_codes(codes)
+    drop = BITS - bits
+    for position, code in enumerate(codes):
+        if code & ((1 << drop) - 1):
+            raise MetricsError(f"code {code} at position {position} is not a {bits}-bit result "
+                               f"(its low {drop} bits are set)")
+    return [code >> drop for code in codes]
 
 
 # Codes file
@@ -58,26 +83,31 @@ def read_codes(path):
     conversions = []
     for number, line in enumerate(text.splitlines(), start=1):
         words = line.split()
-        if len(words) != 4:
-            raise MetricsError(f"{path}:{number}: expected 4 fields, found {len(words)}")
+        if len(words) != len(Conversion._fields):
+            raise MetricsError(f"{path}:{number}: expected {len(Conversion._fields)} fields, found {len(words)}")
         index = _field(words[0], int, path, number)
         vin = _field(words[1], float, path, number)
         code = _field(words[2], int, path, number)
         unresolved = _field(words[3], int, path, number)
+        mode8 = _field(words[4], int, path, number)
+        sampled = _field(words[5], float, path, number)
         if not 0 <= code <= TOP_CODE:
             raise MetricsError(f"{path}:{number}: code {code} is outside 0..{TOP_CODE}")
         if unresolved not in (0, 1):
             raise MetricsError(f"{path}:{number}: unresolved flag {unresolved} is not 0 or 1")
-        conversions.append(Conversion(index, vin, code, unresolved))
+        if mode8 not in (0, 1):
+            raise MetricsError(f"{path}:{number}: mode {mode8} is not 0 or 1")
+        conversions.append(Conversion(index, vin, code, unresolved, mode8, sampled))
     if not conversions:
         raise MetricsError(f"{path}: no conversions in the file")
     return conversions
 
 
-def _check_codes(codes):
+def _check_codes(codes, bits=BITS):
+    _, top, _, _ = scale(bits)
     for position, code in enumerate(codes):
-        if not 0 <= code <= TOP_CODE:
-            raise MetricsError(f"code {code} at position {position} is outside 0..{TOP_CODE}")
+        if not 0 <= code <= top:
+            raise MetricsError(f"code {code} at position {position} is outside 0..{top}")
 
 
 def _worst(values):
@@ -88,16 +118,17 @@ def _worst(values):
 
 # Code density
 
-def ramp_metrics(vins, codes):
+def ramp_metrics(vins, codes, bits=BITS):
     """DNL, INL and missing codes from a slow linear ramp across full scale.
 
-    DNL and INL come back as dicts keyed by code (1..1022 for DNL, transitions 1..1023 for INL),
-    both in LSB of the average code width."""
+    DNL and INL come back as dicts keyed by code (1..1022 for DNL, transitions 1..1023 for INL
+    at 10 bits), both in LSB of the average code width."""
+    count, top, _, _ = scale(bits)
     if len(vins) != len(codes):
         raise MetricsError(f"{len(vins)} inputs against {len(codes)} codes")
     if len(vins) < 2:
         raise MetricsError("the ramp needs at least two conversions")
-    _check_codes(codes)
+    _check_codes(codes, bits)
 
     # Ramp start and step
     start = vins[0]
@@ -111,27 +142,27 @@ def ramp_metrics(vins, codes):
                                f"within {STEP_TOLERANCE:.0%} of the mean step {step:.4g} V")
 
     # Histogram
-    counts = [0] * CODES
+    counts = [0] * count
     for code in codes:
         counts[code] += 1
-    if counts[0] == 0 or counts[TOP_CODE] == 0:
-        raise MetricsError(f"the ramp does not reach both code 0 and code {TOP_CODE}")
-    mean_count = sum(counts[1:TOP_CODE]) / (TOP_CODE - 1)
+    if counts[0] == 0 or counts[top] == 0:
+        raise MetricsError(f"the ramp does not reach both code 0 and code {top}")
+    mean_count = sum(counts[1:top]) / (top - 1)
     if mean_count == 0:
-        raise MetricsError(f"the ramp holds no inner codes 1..{TOP_CODE - 1}")
-    dnl = {code: counts[code] / mean_count - 1 for code in range(1, TOP_CODE)}
-    missing = [code for code in range(1, TOP_CODE) if counts[code] == 0]
+        raise MetricsError(f"the ramp holds no inner codes 1..{top - 1}")
+    dnl = {code: counts[code] / mean_count - 1 for code in range(1, top)}
+    missing = [code for code in range(1, top) if counts[code] == 0]
 
     # Transition levels from the cumulative histogram. A transition lies between the last
     # sample below it and the first at or above it, so we place it half a step back.
     transitions = {}
     below = 0
-    for code in range(1, CODES):
+    for code in range(1, count):
         below += counts[code - 1]
         transitions[code] = start + step * (below - 0.5)
 
     # Endpoint fit
-    width = (transitions[TOP_CODE] - transitions[1]) / (TOP_CODE - 1)
+    width = (transitions[top] - transitions[1]) / (top - 1)
     inl = {code: (level - transitions[1]) / width - (code - 1) for code, level in transitions.items()}
 
     dnl_code, dnl_value = _worst(dnl)
@@ -201,9 +232,10 @@ def _db(ratio):
     return 10 * math.log10(ratio)
 
 
-def power_spectrum(codes):
+def power_spectrum(codes, bits=BITS):
     """Single-sided power (V^2) of bins 0..N/2 of the ideal DAC's output, DC removed."""
-    volts = [(code - MID_CODE) * LSB for code in codes]
+    _, _, lsb, mid = scale(bits)
+    volts = [(code - mid) * lsb for code in codes]
     mean = sum(volts) / len(volts)
     spectrum = fft([value - mean for value in volts])
     points = len(codes)
@@ -213,7 +245,7 @@ def power_spectrum(codes):
     return power
 
 
-def sine_metrics(codes, tone_bin=TONE_BIN, points=RECORD_POINTS):
+def sine_metrics(codes, tone_bin=TONE_BIN, points=RECORD_POINTS, bits=BITS):
     """SNDR, SFDR, THD and ENOB of a coherent record, no window."""
     if len(codes) != points:
         raise MetricsError(f"record holds {len(codes)} codes, expected {points}")
@@ -221,8 +253,8 @@ def sine_metrics(codes, tone_bin=TONE_BIN, points=RECORD_POINTS):
         raise MetricsError(f"record of {points} points is not a power of two")
     if not 0 < tone_bin < points // 2:
         raise MetricsError(f"tone bin {tone_bin} is outside 1..{points // 2 - 1}")
-    _check_codes(codes)
-    power = power_spectrum(codes)
+    _check_codes(codes, bits)
+    power = power_spectrum(codes, bits)
 
     signal = power[tone_bin]
     others = [k for k in range(1, points // 2 + 1) if k != tone_bin]
@@ -274,8 +306,12 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     ramp = commands.add_parser("ramp", help="DNL, INL and missing codes from a ramp")
     ramp.add_argument("file")
+    ramp.add_argument("--bits", type=int, choices=RESOLUTIONS, default=BITS,
+                      help="resolution of the conversions, 8 for code[9:2]")
     sine = commands.add_parser("sine", help="SNDR, SFDR, THD and ENOB of a coherent tone")
     sine.add_argument("file")
+    sine.add_argument("--bits", type=int, choices=RESOLUTIONS, default=BITS,
+                      help="resolution of the conversions, 8 for code[9:2]")
     sine.add_argument("--bin", type=int, default=TONE_BIN, dest="tone_bin")
     sine.add_argument("--points", type=int, default=RECORD_POINTS)
     agree = commands.add_parser("agree", help="worst code difference of two runs")
@@ -290,11 +326,11 @@ def main(argv=None):
         return
     conversions = read_codes(arguments.file)
     unresolved = [("unresolved", sum(c.unresolved for c in conversions))]
-    codes = [c.code for c in conversions]
+    codes = at_resolution([c.code for c in conversions], arguments.bits)
     if arguments.command == "ramp":
-        _report(ramp_metrics([c.vin for c in conversions], codes), unresolved)
+        _report(ramp_metrics([c.vin for c in conversions], codes, arguments.bits), unresolved)
     else:
-        _report(sine_metrics(codes, arguments.tone_bin, arguments.points), unresolved)
+        _report(sine_metrics(codes, arguments.tone_bin, arguments.points, arguments.bits), unresolved)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,8 @@
 Every run simulates its own blocks through the header and cells that signoff hands us, since
 benches share no results. Under mismatch the DAC weights, the offset and the rest are those of
 the run's own sample. The model then converts a slow ramp (code density) and a coherent
--1 dBFS tone with the RTL sequencer in Verilator.
+-1 dBFS tone with the RTL sequencer in Verilator. The 8-bit path is simulated only by the
+benches that convert in 8-bit mode (model8.py).
 """
 
 import math
@@ -26,8 +27,17 @@ LISTED = {"odic_comparator", "odic_bias", "odic_inbuf", "odic_tgate"}
 # Offset search of the model: 9 steps over 20 mV give 78 uV, 0.03 LSB at the top plates
 OFFSET_SEARCH = {"search_mv": 20, "search_steps": 9}
 
-# Record lengths
+# Decisions of model_preamp, either side of the offset, and the input at the latch that
+# latch_delay_s is given for
+LATCH_INPUTS = {"vdec_small": 0.2e-3, "vdec_mid": 1.6e-3}
+LATCH_REFERENCE_V = 1e-3
+
+# The 8-bit path's preamplifier outputs, probed in place of the 10-bit ones
+PATH8_NETS = {"xcmp.pre_p": "xcmp.pre8_p", "xcmp.pre_n": "xcmp.pre8_n"}
+
+# Record lengths; ramp steps are in 10-bit LSB, so the 8-bit ramp has 64 steps an 8-bit LSB
 RAMP_PER_LSB = 64
+RAMP8_PER_LSB = 16
 # The ramp runs this far past both ends, so that a DAC whose span is 3 % off still
 # reaches codes 0 and 1023
 RAMP_OVERRANGE_LSB = 16
@@ -52,9 +62,10 @@ def latch_prefix(netlist):
     return "xcmp.xlat_"
 
 
-def assemble(template, header, cells, settings=None):
+def assemble(template, header, cells, settings=None, params=None, nets=None):
     """A deck for this run: the template's body after its title line, behind the header and
-    the cells, with its includes of listed cells dropped and the others made absolute."""
+    the cells, with its includes of listed cells dropped and the others made absolute.
+    settings replace .csparam values, params .param values and nets rename probed nets."""
     lines = template.read_text().split("\n")
     title, body = lines[0], []
     for line in lines[1:]:
@@ -72,6 +83,16 @@ def assemble(template, header, cells, settings=None):
         if len(re.findall(pattern, text)) != 1:
             raise BenchError(f"{template.name} has no single '.csparam {name}' line to set")
         text = re.sub(pattern, f".csparam {name} = {value}", text)
+    for name, value in (params or {}).items():
+        pattern = rf"(?m)^\.param {name} = \S+$"
+        if len(re.findall(pattern, text)) != 1:
+            raise BenchError(f"{template.name} has no single '.param {name}' line to set")
+        text = re.sub(pattern, f".param {name} = {value}", text)
+    for net, replacement in (nets or {}).items():
+        pattern = rf"(?<![\w.]){re.escape(net)}(?!\w)"
+        if not re.search(pattern, text):
+            raise BenchError(f"{template.name} does not probe {net}")
+        text = re.sub(pattern, replacement, text)
     text = text.replace("xcmp.xlat.", latch_prefix(cells.read_text()))
     text = text.replace("$ROOT", str(ROOT))
     return f'{title}\n.include "{header}"\n.include "{cells}"\n{text}'
@@ -95,28 +116,77 @@ def figures(output, source):
     return found
 
 
-def run_deck(template, folder, header, cells, expected, settings=None):
-    """Figures of one deck run in folder; each expected name must be printed and finite."""
-    deck = folder / template.name
-    deck.write_text(assemble(template, header, cells, settings))
+def run_deck(template, folder, header, cells, expected, settings=None, params=None, nets=None,
+             name=None):
+    """Figures of one deck run in folder; each expected name must be printed and finite.
+    name, the template's stem by default, names the deck and its log in the folder."""
+    name = name or template.stem
+    deck = folder / f"{name}.sp"
+    deck.write_text(assemble(template, header, cells, settings, params, nets))
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = folder / (template.stem + ".log")
+    log = folder / f"{name}.log"
     log.write_text(run.stdout + run.stderr)
     if run.returncode != 0:
-        raise BenchError(f"ngspice exited with {run.returncode} on {template.name}; see {log}")
-    found = figures(run.stdout, template.name)
-    for name in expected:
-        if name not in found:
-            raise BenchError(f"{template.name} printed no {name}; see {log}")
-        if not math.isfinite(found[name]):
-            raise BenchError(f"{template.name} printed {name} = {found[name]}; see {log}")
+        raise BenchError(f"ngspice exited with {run.returncode} on {deck.name}; see {log}")
+    found = figures(run.stdout, deck.name)
+    for figure in expected:
+        if figure not in found:
+            raise BenchError(f"{deck.name} printed no {figure}; see {log}")
+        if not math.isfinite(found[figure]):
+            raise BenchError(f"{deck.name} printed {figure} = {found[figure]}; see {log}")
     return found
 
 
 # Parameters
 
-def block_parameters(folder, header, cells, temperature):
-    """(parameters in file order, the deck that gave each) from the block simulations."""
+LATCH_TIMES = ["latch_t_small_pos_s", "latch_t_small_neg_s", "latch_t_mid_pos_s", "latch_t_mid_neg_s",
+               "latch_t_large_pos_s"]
+PREAMP_NAMES = ["preamp_gain", "preamp_tau_s", "preamp_clip_v", "preamp_slew_v_per_s"]
+
+
+def latch_law(times, gain, small=LATCH_INPUTS["vdec_small"], mid=LATCH_INPUTS["vdec_mid"]):
+    """latch_delay_min_s, latch_delay_s and latch_tau_s from model_preamp's decision times.
+
+    small and mid are the inputs at the comparator, and gain takes them to the latch. Each
+    pair of signs is averaged, and the regeneration law t = delay + tau*ln(1 mV/v) is drawn
+    through the two averages."""
+    t_small = (times["latch_t_small_pos_s"] + times["latch_t_small_neg_s"]) / 2
+    t_mid = (times["latch_t_mid_pos_s"] + times["latch_t_mid_neg_s"]) / 2
+    v_small, v_mid = gain * small, gain * mid
+    if not 0 < v_small < v_mid:
+        raise BenchError(f"latch inputs of {v_small:.3g} V and {v_mid:.3g} V do not rise from zero")
+    tau = (t_small - t_mid) / math.log(v_mid / v_small)
+    if tau <= 0:
+        raise BenchError(f"the latch decided {v_small * 1e3:.3g} mV in {t_small * 1e9:.3g} ns and "
+                         f"{v_mid * 1e3:.3g} mV in {t_mid * 1e9:.3g} ns, no faster for the larger input")
+    minimum = times["latch_t_large_pos_s"]
+    if not 0 < minimum < t_mid:
+        raise BenchError(f"the large input's decision took {minimum * 1e9:.3g} ns, not less than the "
+                         f"{t_mid * 1e9:.3g} ns of {v_mid * 1e3:.3g} mV")
+    return {"latch_delay_min_s": minimum,
+            "latch_delay_s": t_small + tau * math.log(v_small / LATCH_REFERENCE_V),
+            "latch_tau_s": tau}
+
+
+def comparator_parameters(folder, header, cells, mode8):
+    """Preamplifier, latch, offset and noise figures of one path, keyed as the decks print them."""
+    suffix = "8" if mode8 else ""
+    params = {"mode8": 1} if mode8 else {}
+    offset = run_deck(BENCHES / "comparator_offset.sp", folder, header, cells,
+                      ["vos_mv", "search_at_bound"], OFFSET_SEARCH, params, name=f"comparator_offset{suffix}")
+    if offset["search_at_bound"] != 0:
+        raise BenchError(f"the offset search ended at its bound of {OFFSET_SEARCH['search_mv']} mV")
+    preamp = run_deck(BENCHES / "model_preamp.sp", folder, header, cells, PREAMP_NAMES + LATCH_TIMES,
+                      params={**params, **LATCH_INPUTS, "vd_offset": offset["vos_mv"] * 1e-3},
+                      nets=PATH8_NETS if mode8 else None, name=f"model_preamp{suffix}")
+    noise = run_deck(BENCHES / "comparator_noise.sp", folder, header, cells,
+                     ["vn_decision_uv", "vn_stored_uv"], params=params, name=f"comparator_noise{suffix}")
+    return {**offset, **preamp, **noise}
+
+
+def block_parameters(folder, header, cells, temperature, path8=False):
+    """(parameters in file order, the deck that gave each) from the block simulations; path8
+    adds the 8-bit path's group."""
     params, sources = {}, {}
 
     def take(name, value, source):
@@ -136,21 +206,22 @@ def block_parameters(folder, header, cells, temperature):
     # The slower of the pull-up and pull-down poles sets the bit drivers' settling
     take("tau_dac_s", max(dac["tau_dac_up_s"], dac["tau_dac_down_s"]), "model_dac")
 
-    preamp_names = ["preamp_gain", "preamp_tau_s", "preamp_clip_v", "preamp_slew_v_per_s"]
-    preamp = run_deck(BENCHES / "model_preamp.sp", folder, header, cells, preamp_names)
-    for name in preamp_names:
-        take(name, preamp[name], "model_preamp")
+    path10 = comparator_parameters(folder, header, cells, mode8=False)
+    for name in PREAMP_NAMES:
+        take(name, path10[name], "model_preamp")
+    take("offset_v", path10["vos_mv"] * 1e-3, "comparator_offset")
+    take("noise_decision_v", path10["vn_decision_uv"] * 1e-6, "comparator_noise")
+    take("noise_stored_v", path10["vn_stored_uv"] * 1e-6, "comparator_noise")
+    for name, value in latch_law(path10, path10["preamp_gain"]).items():
+        take(name, value, "model_preamp")
 
-    offset = run_deck(BENCHES / "comparator_offset.sp", folder, header, cells,
-                      ["vos_mv", "search_at_bound"], OFFSET_SEARCH)
-    if offset["search_at_bound"] != 0:
-        raise BenchError(f"the offset search ended at its bound of {OFFSET_SEARCH['search_mv']} mV")
-    take("offset_v", offset["vos_mv"] * 1e-3, "comparator_offset")
-
-    noise = run_deck(BENCHES / "comparator_noise.sp", folder, header, cells,
-                     ["vn_decision_uv", "vn_stored_uv"])
-    take("noise_decision_v", noise["vn_decision_uv"] * 1e-6, "comparator_noise")
-    take("noise_stored_v", noise["vn_stored_uv"] * 1e-6, "comparator_noise")
+    if path8:
+        path8_figures = comparator_parameters(folder, header, cells, mode8=True)
+        for name in PREAMP_NAMES:
+            take(name.replace("preamp_", "preamp8_"), path8_figures[name], "model_preamp, mode8=1")
+        take("offset8_v", path8_figures["vos_mv"] * 1e-3, "comparator_offset, mode8=1")
+        take("noise8_decision_v", path8_figures["vn_decision_uv"] * 1e-6, "comparator_noise, mode8=1")
+        take("noise8_stored_v", path8_figures["vn_stored_uv"] * 1e-6, "comparator_noise, mode8=1")
 
     track = run_deck(BENCHES / "model_track.sp", folder, header, cells, ["track_points"])
     points = int(track["track_points"])
@@ -178,27 +249,72 @@ def write_parameters(path, params, sources, table, seed,
 
 # Model
 
-def run_model(params_file, folder, mode, supply, extra=()):
-    """Codes file of one model run."""
+def run_model(params_file, folder, mode, supply, extra=(), name=None):
+    """Codes file of one model run; name, the mode by default, names its codes and log."""
     if not MODEL_BENCH.exists():
         raise BenchError(f"{MODEL_BENCH} is not built; run make")
-    out = folder / f"codes_{mode}.txt"
+    name = name or mode
+    out = folder / f"codes_{name}.txt"
     command = [str(MODEL_BENCH), f"+params={params_file}", f"+out={out}", f"+mode={mode}",
                f"+vdd={supply['vdd']}", f"+vref={supply['vref']}", f"+vcm={supply['vcm']}", *extra]
     run = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    log = folder / f"model_{mode}.log"
+    log = folder / f"model_{name}.log"
     log.write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise BenchError(f"the model exited with {run.returncode} in {mode} mode; see {log}")
     return out
 
 
-def run_ramp(params_file, folder, supply):
-    """Codes and linearity of the code-density ramp."""
-    ramp = adc_metrics.read_codes(run_model(params_file, folder, "ramp", supply,
-                                            [f"+ramp_per_lsb={RAMP_PER_LSB}",
-                                             f"+ramp_overrange_lsb={RAMP_OVERRANGE_LSB}"]))
-    return ramp, adc_metrics.ramp_metrics([row.vin for row in ramp], [row.code for row in ramp])
+def read_in_mode(path, mode8):
+    """Conversions of a codes file, every one of which must have run in the given mode."""
+    conversions = adc_metrics.read_codes(path)
+    wrong = [row.index for row in conversions if row.mode8 != mode8]
+    if wrong:
+        raise BenchError(f"{path}: {len(wrong)} conversions, the first number {wrong[0]}, "
+                         f"ran in {'10' if mode8 else '8'}-bit mode")
+    return conversions
+
+
+def run_ramp(params_file, folder, supply, bits=10):
+    """Codes and linearity of the code-density ramp, in 10-bit or 8-bit mode."""
+    per_lsb = RAMP8_PER_LSB if bits == 8 else RAMP_PER_LSB
+    out = run_model(params_file, folder, "ramp", supply,
+                    [f"+ramp_per_lsb={per_lsb}", f"+ramp_overrange_lsb={RAMP_OVERRANGE_LSB}",
+                     f"+res8={int(bits == 8)}"], name=f"ramp{bits if bits == 8 else ''}")
+    ramp = read_in_mode(out, int(bits == 8))
+    codes = adc_metrics.at_resolution([row.code for row in ramp], bits)
+    return ramp, adc_metrics.ramp_metrics([row.vin for row in ramp], codes, bits)
+
+
+def run_sine(params_file, folder, supply, bits=10):
+    """Codes and spectrum of the -1 dBFS coherent tone, in 10-bit or 8-bit mode."""
+    out = run_model(params_file, folder, "sine", supply,
+                    [f"+sine_count={SINE_COUNT}", f"+sine_cycles={SINE_CYCLES}", "+sine_dbfs=-1",
+                     f"+res8={int(bits == 8)}"], name=f"sine{bits if bits == 8 else ''}")
+    sine = read_in_mode(out, int(bits == 8))
+    codes = adc_metrics.at_resolution([row.code for row in sine], bits)
+    return sine, adc_metrics.sine_metrics(codes, SINE_CYCLES, SINE_COUNT, bits)
+
+
+def run_tone(params_file, folder, supply, count, res8, toggles_ns=()):
+    """The model's conversions of the -1 dBFS tone from reset, as a transistor deck runs it:
+    count conversions, res8 at the given level from the start and toggled at each time in ns.
+    Each conversion carries its mode (mode8), sampling instant (sampled_s) and code."""
+    if count < 1:
+        raise BenchError(f"a tone of {count} conversions")
+    if res8 not in (0, 1):
+        raise BenchError(f"res8 level {res8!r} is not 0 or 1")
+    times = [float(value) for value in toggles_ns]
+    if any(not math.isfinite(value) or value < 0 for value in times) or times != sorted(set(times)):
+        raise BenchError(f"res8 toggle times {toggles_ns} do not rise from 0 ns")
+    extra = [f"+sine_count={SINE_COUNT}", f"+sine_cycles={SINE_CYCLES}", "+sine_dbfs=-1",
+             f"+sine_conversions={count}", "+sine_skip=0", f"+res8={res8}"]
+    if times:
+        extra.append("+res8_toggles_ns=" + ",".join(format(value, ".12g") for value in times))
+    conversions = adc_metrics.read_codes(run_model(params_file, folder, "sine", supply, extra, name="tone"))
+    if len(conversions) != count:
+        raise BenchError(f"the model gave {len(conversions)} conversions of the tone, {count} asked for")
+    return conversions
 
 
 def environment():
@@ -217,9 +333,10 @@ def environment():
     return folder, header, cells, supply, temperature, seed
 
 
-def prepare(folder, header, cells, temperature, seed):
-    """The parameter file of this run, its parameters printed with their sources."""
-    params, sources, table = block_parameters(folder, header, cells, temperature)
+def prepare(folder, header, cells, temperature, seed, path8=False):
+    """The parameter file of this run, written with the deck that gave each parameter, and
+    the parameters printed."""
+    params, sources, table = block_parameters(folder, header, cells, temperature, path8)
     params_file = folder / "model_params.txt"
     write_parameters(params_file, params, sources, table, seed)
     for name, value in params.items():
@@ -236,10 +353,7 @@ def main():
     params_file = prepare(folder, header, cells, temperature, seed)
 
     ramp, linearity = run_ramp(params_file, folder, supply)
-    sine = adc_metrics.read_codes(run_model(params_file, folder, "sine", supply,
-                                            [f"+sine_count={SINE_COUNT}", f"+sine_cycles={SINE_CYCLES}",
-                                             "+sine_dbfs=-1"]))
-    spectrum = adc_metrics.sine_metrics([row.code for row in sine], SINE_CYCLES, SINE_COUNT)
+    sine, spectrum = run_sine(params_file, folder, supply)
 
     print(f"ramp_conversions = {len(ramp)}")
     print(f"ramp_unresolved = {sum(row.unresolved for row in ramp)}")

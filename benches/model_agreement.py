@@ -31,8 +31,8 @@ def main():
     params_file = model.prepare(folder, header, cells, temperature, seed)
     inputs_file = folder / "inputs.txt"
     inputs_file.write_text("".join(f"{vin:.9g}\n" for vin in inputs))
-    conversions = adc_metrics.read_codes(
-        model.run_model(params_file, folder, "dc", supply, [f"+dc_file={inputs_file}"]))
+    conversions = model.read_in_mode(
+        model.run_model(params_file, folder, "dc", supply, [f"+dc_file={inputs_file}"]), 0)
     model_codes = [row.code for row in conversions]
     if len(model_codes) != INPUTS:
         raise model.BenchError(f"the model gave {len(model_codes)} codes for {INPUTS} inputs")

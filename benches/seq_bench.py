@@ -26,7 +26,8 @@ UNITS = {"bit9": 512, "bit8": 256, "bit7": 128, "bit6": 64, "bit5": 32, "bit4": 
 TOTAL_UNITS = sum(UNITS.values())
 
 # A code centre leaves 1.4 mV between the top plates. Top plates of 1 F keep kT/C near 6e-11 V, and the DAC
-# and the preamplifier settle within a few nanoseconds of a 125 ns phase.
+# and the preamplifier settle within a few nanoseconds of a 125 ns phase. The 8-bit path is the 10-bit one, and
+# the latch decides 10 ns after fire for anything above 1 mV at its input.
 IDEAL = {
     "temperature_c": 27,
     "cap_top_p_f": 1.0,
@@ -39,6 +40,16 @@ IDEAL = {
     "offset_v": 0,
     "noise_decision_v": 0,
     "noise_stored_v": 0,
+    "preamp8_gain": 10,
+    "preamp8_tau_s": 2e-10,
+    "preamp8_clip_v": 10,
+    "preamp8_slew_v_per_s": 1e13,
+    "offset8_v": 0,
+    "noise8_decision_v": 0,
+    "noise8_stored_v": 0,
+    "latch_delay_min_s": 1e-8,
+    "latch_delay_s": 1e-8,
+    "latch_tau_s": 1e-10,
 }
 # Ideal track gate
 TRACK_TABLE = [(0.0, 0.0), (1.5, 0.0)]

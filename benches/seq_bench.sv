@@ -8,6 +8,7 @@ module seq_bench;
     localparam real REFERENCE     = 1.5;
     localparam real COMMON_MODE   = 0.75;
     localparam real LSB           = 2.0 * REFERENCE / 1024.0;
+    localparam real LSB8          = 2.0 * REFERENCE / 256.0;
 
     localparam int CYCLES       = 40;
     localparam int IDLE_CYCLE   = 35;
@@ -23,10 +24,12 @@ module seq_bench;
     localparam int CAL_A_CYCLES     = 9;
     localparam int CAL_FB_CYCLES    = 15;
     localparam int FIRE_PULSES      = 10;
+    localparam int FIRE_PULSES8     = 8;
 
     logic       clk;
     logic       rst_n;
     logic       en;
+    logic       res8;
     real        VDDA  = 1.8;
     real        VSSA  = 0.0;
     real        VREFP = REFERENCE;
@@ -46,6 +49,7 @@ module seq_bench;
     logic [9:0] code;
     logic       done;
     logic       unresolved;
+    logic       mode8;
 
     // The sequencer sees the model's latch outputs, or both high where the bench stalls a bit.
     logic model_cmp_p;
@@ -60,6 +64,7 @@ module seq_bench;
         .clk       (clk),
         .rst_n     (rst_n),
         .en        (en),
+        .res8      (res8),
         .cmp_p     (cmp_p),
         .cmp_n     (cmp_n),
         .trk       (trk),
@@ -71,7 +76,8 @@ module seq_bench;
         .dac       (dac),
         .code      (code),
         .done      (done),
-        .unresolved(unresolved)
+        .unresolved(unresolved),
+        .mode8     (mode8)
     );
 
     odic_adc_model macro (
@@ -89,6 +95,7 @@ module seq_bench;
         .cal_a     (cal_a),
         .cal_fb    (cal_fb),
         .fire      (fire),
+        .mode8     (mode8),
         .dac       (dac),
         .cmp_p     (model_cmp_p),
         .cmp_n     (model_cmp_n)
@@ -98,8 +105,8 @@ module seq_bench;
     // Conversion plan
     // ---------------------------------------------------------------------
 
-    // {trk, top_cm, top_short, cal_a, cal_fb, fire} in each cycle
-    function automatic logic [5:0] plan(input int c);
+    // {trk, top_cm, top_short, cal_a, cal_fb, fire} in each cycle of a mode
+    function automatic logic [5:0] plan(input int c, input bit eight);
         if (c >= IDLE_CYCLE || c <= 3)
             return 6'b111110;
         if (c <= 9)
@@ -112,7 +119,7 @@ module seq_bench;
             return 6'b100000;
         if (c == CLAMP_CYCLE)
             return 6'b011000;
-        if (is_phase_b(c))
+        if (is_phase_b(c, eight))
             return 6'b000001;
         return 6'b000000;
     endfunction
@@ -121,32 +128,48 @@ module seq_bench;
         return c >= FIRST_BIT && c < DONE_CYCLE;
     endfunction
 
-    function automatic bit is_phase_b(input int c);
-        return is_bit_cycle(c) && c % 2 == 0;
-    endfunction
-
     function automatic int bit_under_test(input int c);
         return 9 - (c - FIRST_BIT) / 2;
     endfunction
 
-    function automatic int ideal_code(input real vin);
-        int value;
-        value = $rtoi($floor((vin + REFERENCE) / LSB));
+    function automatic int lowest_bit(input bit eight);
+        return eight ? 2 : 0;
+    endfunction
+
+    // A and B phases of the bits that the mode tries
+    function automatic bit is_trial(input int c, input bit eight);
+        return is_bit_cycle(c) && bit_under_test(c) >= lowest_bit(eight);
+    endfunction
+
+    function automatic bit is_phase_b(input int c, input bit eight);
+        return is_trial(c, eight) && c % 2 == 0;
+    endfunction
+
+    function automatic int clamped(input int value, input int top);
         if (value < 0)
             return 0;
-        if (value > 1023)
-            return 1023;
+        if (value > top)
+            return top;
         return value;
     endfunction
 
-    // Successive approximation with the stalled bits read as 1
-    function automatic logic [9:0] expected_code(input real vin, input logic [9:0] stalls);
+    function automatic int ideal_code(input real vin);
+        return clamped($rtoi($floor((vin + REFERENCE) / LSB)), 1023);
+    endfunction
+
+    // code8 = floor((vin + 1.5 V)/LSB8), on code[9:2]
+    function automatic int ideal_code8(input real vin);
+        return clamped($rtoi($floor((vin + REFERENCE) / LSB8)), 255);
+    endfunction
+
+    // Successive approximation over the mode's bits with the stalled bits read as 1
+    function automatic logic [9:0] expected_code(input real vin, input logic [9:0] stalls, input bit eight);
         int ideal;
         int result;
         int trial;
-        ideal  = ideal_code(vin);
+        ideal  = eight ? ideal_code8(vin) << 2 : ideal_code(vin);
         result = 0;
-        for (int index = 9; index >= 0; index--) begin
+        for (int index = 9; index >= lowest_bit(eight); index--) begin
             trial = result | (1 << index);
             if (stalls[index] || trial <= ideal)
                 result = trial;
@@ -165,6 +188,10 @@ module seq_bench;
         return (real'(code_value) + 0.5) * LSB - REFERENCE;
     endfunction
 
+    function automatic real centre8_of(input int code_value);
+        return (real'(code_value) + 0.5) * LSB8 - REFERENCE;
+    endfunction
+
     // ---------------------------------------------------------------------
     // Checks
     // ---------------------------------------------------------------------
@@ -173,7 +200,7 @@ module seq_bench;
     // per-cycle checks, in one conversion for the per-conversion ones.
     typedef enum int {
         PLAN, DAC, HOLD, DONE, CODE, TRACK_START, RELEASE, TRACK_END,
-        CALIBRATION, FIRE, COUNTS, RESET, SCENARIO, KINDS
+        CALIBRATION, FIRE, COUNTS, RESET, SCENARIO, MODE, KINDS
     } kind_t;
 
     int checks_of  [KINDS];
@@ -194,6 +221,7 @@ module seq_bench;
             COUNTS:      return "counts";
             RESET:       return "reset";
             SCENARIO:    return "scenario";
+            MODE:        return "mode";
             default:     return "unknown";
         endcase
     endfunction
@@ -228,10 +256,22 @@ module seq_bench;
     // ---------------------------------------------------------------------
 
     // Reset and a low en at an edge hold cycle 35; every other edge counts on.
+    // The mode follows res8 on the edges that leave cycle 34 or 35 and
+    // clears in reset.
+    bit mode;
+    bit reset_seen;
+
     initial begin
         cycle = IDLE_CYCLE;
+        mode  = 1'b0;
         forever begin
             @(posedge clk or negedge rst_n);
+            if (!rst_n) begin
+                mode       = 1'b0;
+                reset_seen = 1'b1;
+            end
+            else if (cycle == CLAMP_CYCLE || cycle == IDLE_CYCLE)
+                mode = res8;
             if (!rst_n || !en)
                 cycle = IDLE_CYCLE;
             else
@@ -255,11 +295,14 @@ module seq_bench;
     int         last_cycle;
     logic [5:0] last_levels;
     logic [9:0] last_dac;
+    logic [9:0] last_code;
+    logic       last_unresolved;
     bit         first_sample;
 
     // The open conversion, from cycle 35 to cycle 34
     bit         window_open;
     bit         window_sampled;
+    bit         window_mode;
     real        window_vin;
     logic [9:0] window_stalls;
     logic [9:0] window_code;
@@ -303,8 +346,8 @@ module seq_bench;
         count_cycles(high_top_short, TOP_SHORT_CYCLES, "top_short");
         count_cycles(high_cal_a, CAL_A_CYCLES, "cal_a");
         count_cycles(high_cal_fb, CAL_FB_CYCLES, "cal_fb");
-        check(COUNTS, fire_pulses == FIRE_PULSES,
-              $sformatf("%0d fire pulses, %0d expected", fire_pulses, FIRE_PULSES));
+        check(COUNTS, fire_pulses == (window_mode ? FIRE_PULSES8 : FIRE_PULSES),
+              $sformatf("%0d fire pulses, %0d expected", fire_pulses, window_mode ? FIRE_PULSES8 : FIRE_PULSES));
         check(COUNTS, done_pulses == 1, $sformatf("%0d done pulses, 1 expected", done_pulses));
         window_open = 1'b0;
         completed++;
@@ -326,23 +369,28 @@ module seq_bench;
         if (advanced && cycle == SAMPLE_CYCLE) begin
             window_vin     = vin;
             window_stalls  = stall_request;
-            window_code    = expected_code(vin, stall_request);
+            window_mode    = mode;
+            window_code    = expected_code(vin, stall_request, mode);
             window_sampled = 1'b1;
         end
 
-        // Levels of the plan's table
-        check(PLAN, now == plan(cycle), $sformatf("%s, plan %s", levels(now), levels(plan(cycle))));
+        // Mode, and the levels of the plan's table in it
+        check(MODE, mode8 == mode, $sformatf("mode8 %b, %b expected", mode8, mode));
+        check(PLAN, now == plan(cycle, mode), $sformatf("%s, plan %s in %0d-bit mode", levels(now),
+                                                        levels(plan(cycle, mode)), mode ? 8 : 10));
         check(DONE, done == (cycle == DONE_CYCLE), $sformatf("done %b", done));
 
         // DAC: zero while tracking, the SAR trial through the bits, the final code after them
         if (cycle >= IDLE_CYCLE || cycle < FIRST_BIT)
             check(DAC, dac == '0, $sformatf("dac %0d while tracking", dac));
-        else if (window_sampled && is_bit_cycle(cycle))
+        else if (window_sampled && is_trial(cycle, window_mode))
             check(DAC, dac == trial_of(window_code, bit_under_test(cycle)),
                   $sformatf("dac %0d testing bit %0d, %0d expected", dac, bit_under_test(cycle),
                             trial_of(window_code, bit_under_test(cycle))));
         else if (window_sampled)
             check(DAC, dac == window_code, $sformatf("dac %0d after the last bit, %0d expected", dac, window_code));
+        if (mode)
+            check(DAC, dac[1:0] == 2'b00, $sformatf("dac[1:0] %b in 8-bit mode", dac[1:0]));
 
         // The final code stays on dac[9:0] until the clamp has held a cycle
         if (cycle == DONE_CYCLE || cycle == CLAMP_CYCLE)
@@ -350,10 +398,16 @@ module seq_bench;
         if (in_order && cycle == CLAMP_CYCLE)
             check(HOLD, dac == last_dac, $sformatf("dac moved from %0d to %0d in the clamp", last_dac, dac));
 
+        // Code and flag change only on the edge into cycle 33, or in reset
+        if (!first_sample && !reset_seen && cycle != DONE_CYCLE)
+            check(HOLD, code == last_code && unresolved == last_unresolved,
+                  $sformatf("code %0d, unresolved %b moved from %0d, %b outside cycle 33", code, unresolved,
+                            last_code, last_unresolved));
+
         // Code and flag at done
         if (advanced && cycle == DONE_CYCLE && window_sampled) begin
-            $display("seq_bench: conversion %0d: vin %.6f V, stalled bits %b, code %0d, unresolved %b",
-                     conversion, window_vin, window_stalls, code, unresolved);
+            $display("seq_bench: conversion %0d, %0d-bit: vin %.6f V, stalled bits %b, code %0d, unresolved %b",
+                     conversion, window_mode ? 8 : 10, window_vin, window_stalls, code, unresolved);
             check(CODE, code == window_code,
                   $sformatf("code %0d for %.6f V, %0d expected", code, window_vin, window_code));
             check(CODE, unresolved == (window_stalls != '0),
@@ -387,9 +441,9 @@ module seq_bench;
         if (cal_a)
             check(CALIBRATION, cal_fb, "cal_a high with cal_fb low");
 
-        // Fire only in B phases, with the top plates floating and no calibration
+        // Fire only in the B phases of the mode, with the top plates floating and no calibration
         if (fire)
-            check(FIRE, is_phase_b(cycle) && !trk && !top_cm && !top_short && !cal_a && !cal_fb,
+            check(FIRE, is_phase_b(cycle, mode) && !trk && !top_cm && !top_short && !cal_a && !cal_fb,
                   $sformatf("fire with %s", levels(now)));
 
         // Cycle counts of the conversion; a held cycle 35 counts once
@@ -407,15 +461,18 @@ module seq_bench;
             close_window();
 
         // Stall through the A and B phases of every stalled bit, set half a cycle ahead of the edge that reads it
-        if (window_sampled && is_bit_cycle(cycle))
+        if (window_sampled && is_trial(cycle, window_mode))
             stall = window_stalls[bit_under_test(cycle)];
         else
             stall = 1'b0;
 
         last_cycle   = cycle;
         last_levels  = now;
-        last_dac     = dac;
-        first_sample = 1'b0;
+        last_dac        = dac;
+        last_code       = code;
+        last_unresolved = unresolved;
+        reset_seen      = 1'b0;
+        first_sample    = 1'b0;
     endtask
 
     initial begin
@@ -460,21 +517,72 @@ module seq_bench;
     endtask
 
     task automatic check_idle(input string when);
-        check(RESET, {trk, top_cm, top_short, cal_a, cal_fb, fire} == plan(IDLE_CYCLE) && dac == '0 && !done,
-              $sformatf("%s: %s, dac %0d, done %b", when, levels({trk, top_cm, top_short, cal_a, cal_fb, fire}),
-                        dac, done));
+        check(RESET, {trk, top_cm, top_short, cal_a, cal_fb, fire} == plan(IDLE_CYCLE, 1'b0) && dac == '0 && !done
+                     && !mode8,
+              $sformatf("%s: %s, dac %0d, done %b, mode8 %b", when,
+                        levels({trk, top_cm, top_short, cal_a, cal_fb, fire}), dac, done, mode8));
     endtask
 
-    // A conversion stopped by en low from a given cycle, then the conversion after it
-    task automatic stop_with_en(input int stopped, input int from_cycle, input int low_cycles, input int next);
+    // A conversion stopped by en low from a given cycle, then the conversion
+    // after it, with res8 set to a level while en is low
+    task automatic stop_with_en(input real stopped, input int from_cycle, input int low_cycles, input real next,
+                                input logic res8_while_low);
         wait_cycle(0);
-        apply(centre_of(stopped), '0);
+        apply(stopped, '0);
         wait_cycle(from_cycle);
         en = 1'b0;
         planned_stops++;
-        repeat (low_cycles) @(negedge clk);
+        repeat (low_cycles / 2) @(negedge clk);
+        res8 = res8_while_low;
+        repeat (low_cycles - low_cycles / 2) @(negedge clk);
         en = 1'b1;
-        convert(centre_of(next), '0);
+        convert(next, '0);
+    endtask
+
+    // Reset in the B phase of a bit cycle, away from a clock edge, then a conversion
+    task automatic reset_in_conversion(input real stopped, input int from_cycle, input real next);
+        wait_cycle(0);
+        apply(stopped, '0);
+        wait_cycle(from_cycle);
+        #(CLOCK_HALF_NS / 2.0);
+        rst_n = 1'b0;
+        planned_stops++;
+        #1;
+        check_idle("1 ns into reset");
+        repeat (3) @(negedge clk);
+        rst_n = 1'b1;
+        convert(next, '0);
+    endtask
+
+    // Reset between conversions, as at power-up, with res8 already at its level
+    task automatic power_up(input logic level, input real next);
+        res8 = level;
+        #(CLOCK_HALF_NS / 2.0);
+        rst_n = 1'b0;
+        #1;
+        check_idle("1 ns into power-up reset");
+        repeat (4) @(negedge clk);
+        rst_n = 1'b1;
+        convert(next, '0);
+    endtask
+
+    // One conversion with res8 inverted in the middle of a given cycle of it;
+    // cycles 35-39 come ahead of the input, which is applied in cycle 0
+    task automatic toggle_in(input int toggle_cycle, input real value);
+        if (toggle_cycle >= IDLE_CYCLE) begin
+            wait_cycle(toggle_cycle);
+            res8 = !res8;
+        end
+        wait_cycle(0);
+        apply(value, '0);
+        planned++;
+        if (toggle_cycle < IDLE_CYCLE) begin
+            if (toggle_cycle != 0)
+                wait_cycle(toggle_cycle);
+            res8 = !res8;
+        end
+        if (toggle_cycle != CLAMP_CYCLE)
+            wait_cycle(CLAMP_CYCLE);
     endtask
 
     initial begin
@@ -482,6 +590,7 @@ module seq_bench;
 
         vin           = 0.0;
         stall_request = '0;
+        res8          = 1'b0;
         planned       = 0;
         planned_stops = 0;
         rst_n         = 1'b0;
@@ -505,23 +614,52 @@ module seq_bench;
         convert(centre_of(16), '0);
 
         // Reset in the B phase of a bit cycle, away from a clock edge
-        wait_cycle(0);
-        apply(centre_of(900), '0);
-        wait_cycle(20);
-        #(CLOCK_HALF_NS / 2.0);
-        rst_n = 1'b0;
-        planned_stops++;
-        #1;
-        check_idle("1 ns into reset");
-        repeat (3) @(negedge clk);
-        rst_n = 1'b1;
-        convert(centre_of(300), '0);
+        reset_in_conversion(centre_of(900), 20, centre_of(300));
 
         // en low through the bit cycles for longer than a conversion
-        stop_with_en(450, 18, 50, 800);
+        stop_with_en(centre_of(450), 18, 50, centre_of(800), 1'b0);
 
         // en low in the last B phase, the edge that would register the code
-        stop_with_en(100, 32, 3, 101);
+        stop_with_en(centre_of(100), 32, 3, centre_of(101), 1'b0);
+
+        // 8-bit mode from the next conversion on: 8-bit code centres at both ends, mid-scale and the
+        // 3/4 and 251/252 edges, then 10-bit centres on either side of an 8-bit edge and between edges
+        res8 = 1'b1;
+        convert(centre_of(700), '0);
+        centres = '{0, 255, 127, 128, 3, 4, 251, 252, 85, 170};
+        foreach (centres[index])
+            convert(centre8_of(centres[index]), '0);
+        convert(centre_of(511), '0);
+        convert(centre_of(512), '0);
+        convert(centre_of(514), '0);
+        convert(centre_of(1019), '0);
+        convert(-REFERENCE - 8.0 * LSB, '0);
+        convert(REFERENCE + 8.0 * LSB, '0);
+
+        // Stalls in 8-bit mode: every tried bit, then bit 2 alone, which would resolve to 0
+        convert(centre8_of(50), 10'h3FC);
+        convert(centre8_of(201), '0);
+        convert(centre8_of(200), 10'b00_0000_0100);
+        convert(centre8_of(60), '0);
+
+        // en low and rising in 8-bit mode, then a change of mode each way while en is low
+        stop_with_en(centre8_of(90), 22, 50, centre8_of(91), 1'b1);
+        stop_with_en(centre8_of(30), 31, 5, centre_of(123), 1'b0);
+        stop_with_en(centre_of(456), 16, 7, centre8_of(222), 1'b1);
+
+        // Reset in a bit cycle and in the cycles without a trial, with res8 high
+        reset_in_conversion(centre8_of(33), 20, centre8_of(180));
+        reset_in_conversion(centre8_of(34), 30, centre8_of(181));
+
+        // Power-up in each mode
+        power_up(1'b1, centre8_of(17));
+        power_up(1'b0, centre_of(977));
+
+        // res8 inverted in every cycle of a conversion in turn, from cycle 35 to cycle 34; each
+        // change reaches mode8 on the next edge that leaves cycle 34 or 35
+        for (int step = 0; step < CYCLES; step++)
+            toggle_in((IDLE_CYCLE + step) % CYCLES, centre_of((step * 397 + 61) % 1024));
+        convert(centre_of(640), '0);
 
         // One more cycle so that the last conversion's clamp has been sampled
         @(negedge clk);

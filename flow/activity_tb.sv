@@ -8,9 +8,10 @@ module activity_tb;
     logic clk = 1'b0;
     logic rst_n = 1'b0;
     logic en = 1'b0;
+    logic res8 = 1'b0;
     logic cmp_p = 1'b1;
     logic cmp_n = 1'b1;
-    wire trk, top_cm, top_short, cal_a, cal_fb, fire, done, unresolved;
+    wire trk, top_cm, top_short, cal_a, cal_fb, fire, done, unresolved, mode8;
     wire [9:0] dac, code;
     int conversions = 0;
 
@@ -51,7 +52,7 @@ module activity_tb;
         repeat (CONVERSIONS * 40 + 10) @(posedge clk);
         #10;
         // $isunknown of a concatenation is always 1 in Icarus 13, so the bits are reduced instead
-        if (^{trk, top_cm, top_short, cal_a, cal_fb, fire, dac, code, done, unresolved} === 1'bx)
+        if (^{trk, top_cm, top_short, cal_a, cal_fb, fire, mode8, dac, code, done, unresolved} === 1'bx)
             $fatal(1, "activity: unknown output");
         $display("activity: %0d conversions", conversions);
         $finish;

@@ -25,11 +25,16 @@ set_input_delay -clock clk -min 0.0 [get_ports {cmp_p cmp_n}]
 set_input_delay -clock clk -max [expr {$period / 2}] [get_ports {en rst_n}]
 set_input_delay -clock clk -min 0.0 [get_ports {en rst_n}]
 
+# res8 is a static pin, but it is timed like en, so that a register on the same
+# clock may drive it too
+set_input_delay -clock clk -max [expr {$period / 2}] [get_ports res8]
+set_input_delay -clock clk -min 0.0 [get_ports res8]
+
 # The controls enter the macro through its own buffers (about 5 fF of gate each,
 # plus wiring). The DAC and preamplifier take about 122 ns of a 125 ns phase, so
 # every control must arrive within 3 ns of its edge. The macro samples none of
 # them on clk, so there is no hold requirement.
-set controls [get_ports {trk top_cm top_short cal_a cal_fb fire dac[*]}]
+set controls [get_ports {trk top_cm top_short cal_a cal_fb fire mode8 dac[*]}]
 set_load 0.02 $controls
 set_output_delay -clock clk -max [expr {$period - 3.0}] $controls
 set_output_delay -clock clk -min 0.0 $controls

@@ -9,8 +9,8 @@ work=${1:-${SIGNOFF_DIR:+$SIGNOFF_DIR/flow}}
 work=${work:-$root/build/flow}
 work=$(realpath -m "$work")
 case $work in
-    "$root"/build/*) mkdir -p "$work" ;;
-    *) echo "seq_flow: work folder $work is not under build/"; exit 1 ;;
+    "$root"/build/* | /tmp/?*) mkdir -p "$work" ;;
+    *) echo "seq_flow: work folder $work is not under build/ or /tmp/"; exit 1 ;;
 esac
 
 lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib

@@ -17,6 +17,7 @@ module odic_adc_model (
     input  logic       cal_a,
     input  logic       cal_fb,
     input  logic       fire,
+    input  logic       mode8,
     input  logic [9:0] dac,
     output logic       cmp_p,
     output logic       cmp_n
@@ -25,8 +26,8 @@ module odic_adc_model (
     localparam real BOLTZMANN = 1.380649e-23;
     localparam real PI        = 3.14159265358979323846;
 
-    // The latch resolves this long after fire rises, whatever its input.
-    localparam real LATCH_RESOLVE_NS = 10.0;
+    // Input at the latch that latch_delay_s is given for
+    localparam real LATCH_REFERENCE_V = 1.0e-3;
 
     // An input updated twice in a row within this time is taken as a sampled
     // waveform and extrapolated along its last slope, for at most this long.
@@ -49,8 +50,15 @@ module odic_adc_model (
     localparam int TERM_UNIT   = 11;
     localparam int GROUPS      = 12;
 
-    localparam int NAMES      = 36;
-    localparam int TRACK_ROWS = 64;
+    // Every file holds the first REQUIRED_NAMES; the 8-bit path's group is
+    // given whole or not at all.
+    localparam int REQUIRED_NAMES = 39;
+    localparam int PATH8_NAMES    = 7;
+    localparam int NAMES          = REQUIRED_NAMES + PATH8_NAMES;
+    localparam int TRACK_ROWS     = 64;
+
+    localparam int PATH10 = 0;
+    localparam int PATH8  = 1;
 
     // Supplies and bias are ports for the macro's pinout only, and cal_a has
     // no effect that the model keeps.
@@ -79,6 +87,22 @@ module odic_adc_model (
     real weight[2][GROUPS];
     real cap_top[2];
     real tau_dac;
+    real latch_delay_min;
+    real latch_delay;
+    real latch_tau;
+    bit  has_path8;
+
+    // Preamplifier and latch terms of each path
+    real path_gain          [2];
+    real path_tau           [2];
+    real path_clip          [2];
+    real path_slew          [2];
+    real path_offset        [2];
+    real path_noise_decision[2];
+    real path_noise_stored  [2];
+
+    // Terms of the path that the mode selects
+    int  active_path;
     real preamp_gain;
     real preamp_tau;
     real preamp_clip;
@@ -127,6 +151,19 @@ module odic_adc_model (
         add_name("offset_v");
         add_name("noise_decision_v");
         add_name("noise_stored_v");
+        add_name("latch_delay_min_s");
+        add_name("latch_delay_s");
+        add_name("latch_tau_s");
+        if (name_count != REQUIRED_NAMES)
+            $fatal(1, "odic_adc_model: %0d required parameter names declared, %0d expected",
+                   name_count, REQUIRED_NAMES);
+        add_name("preamp8_gain");
+        add_name("preamp8_tau_s");
+        add_name("preamp8_clip_v");
+        add_name("preamp8_slew_v_per_s");
+        add_name("offset8_v");
+        add_name("noise8_decision_v");
+        add_name("noise8_stored_v");
         if (name_count != NAMES)
             $fatal(1, "odic_adc_model: %0d parameter names declared, %0d expected", name_count, NAMES);
     endtask
@@ -218,6 +255,8 @@ module odic_adc_model (
         int    start;
         int    index;
         bit    has_tokens;
+        int    path8_given;
+        int    path8_missing;
 
         file = $fopen(path, "r");
         if (file == 0)
@@ -296,9 +335,21 @@ module odic_adc_model (
         end
         $fclose(file);
 
-        for (int i = 0; i < NAMES; i++)
+        for (int i = 0; i < REQUIRED_NAMES; i++)
             if (!param_seen[i])
                 $fatal(1, "odic_adc_model: %s: '%s' is missing", path, param_names[i]);
+        path8_given   = 0;
+        path8_missing = -1;
+        for (int i = REQUIRED_NAMES; i < NAMES; i++) begin
+            if (param_seen[i])
+                path8_given++;
+            else if (path8_missing < 0)
+                path8_missing = i;
+        end
+        if (path8_given != 0 && path8_given != PATH8_NAMES)
+            $fatal(1, "odic_adc_model: %s: the 8-bit group is partial, '%s' is missing",
+                   path, param_names[path8_missing]);
+        has_path8 = path8_given == PATH8_NAMES;
         if (track_rows < 2)
             $fatal(1, "odic_adc_model: %s: at least 2 track_tau_s rows are needed, %0d given", path, track_rows);
 
@@ -309,25 +360,58 @@ module odic_adc_model (
         cap_top[P]     = value_of("cap_top_p_f");
         cap_top[N]     = value_of("cap_top_n_f");
         tau_dac        = value_of("tau_dac_s");
-        preamp_gain    = value_of("preamp_gain");
-        preamp_tau     = value_of("preamp_tau_s");
-        preamp_clip    = value_of("preamp_clip_v");
-        preamp_slew    = value_of("preamp_slew_v_per_s");
-        offset         = value_of("offset_v");
-        noise_decision = value_of("noise_decision_v");
-        noise_stored   = value_of("noise_stored_v");
+
+        latch_delay_min = value_of("latch_delay_min_s");
+        latch_delay     = value_of("latch_delay_s");
+        latch_tau       = value_of("latch_tau_s");
+
+        path_gain[PATH10]           = value_of("preamp_gain");
+        path_tau[PATH10]            = value_of("preamp_tau_s");
+        path_clip[PATH10]           = value_of("preamp_clip_v");
+        path_slew[PATH10]           = value_of("preamp_slew_v_per_s");
+        path_offset[PATH10]         = value_of("offset_v");
+        path_noise_decision[PATH10] = value_of("noise_decision_v");
+        path_noise_stored[PATH10]   = value_of("noise_stored_v");
+        if (has_path8) begin
+            path_gain[PATH8]           = value_of("preamp8_gain");
+            path_tau[PATH8]            = value_of("preamp8_tau_s");
+            path_clip[PATH8]           = value_of("preamp8_clip_v");
+            path_slew[PATH8]           = value_of("preamp8_slew_v_per_s");
+            path_offset[PATH8]         = value_of("offset8_v");
+            path_noise_decision[PATH8] = value_of("noise8_decision_v");
+            path_noise_stored[PATH8]   = value_of("noise8_stored_v");
+        end
 
         if (temperature_k <= 0.0)
             $fatal(1, "odic_adc_model: %s: temperature_c is below absolute zero", path);
         if (cap_top[P] <= 0.0 || cap_top[N] <= 0.0)
             $fatal(1, "odic_adc_model: %s: cap_top_p_f and cap_top_n_f must be positive", path);
-        if (tau_dac <= 0.0 || preamp_tau <= 0.0)
-            $fatal(1, "odic_adc_model: %s: tau_dac_s and preamp_tau_s must be positive", path);
-        if (preamp_gain <= 0.0 || preamp_clip <= 0.0 || preamp_slew <= 0.0)
-            $fatal(1, "odic_adc_model: %s: preamp_gain, preamp_clip_v and preamp_slew_v_per_s must be positive",
-                   path);
-        if (noise_decision < 0.0 || noise_stored < 0.0)
-            $fatal(1, "odic_adc_model: %s: noise_decision_v and noise_stored_v must not be negative", path);
+        if (tau_dac <= 0.0)
+            $fatal(1, "odic_adc_model: %s: tau_dac_s must be positive", path);
+        for (int each = PATH10; each <= (has_path8 ? PATH8 : PATH10); each++) begin
+            if (path_gain[each] <= 0.0 || path_tau[each] <= 0.0 || path_clip[each] <= 0.0 || path_slew[each] <= 0.0)
+                $fatal(1, "odic_adc_model: %s: the %s preamplifier's gain, pole, clip and slew must be positive",
+                       path, each == PATH8 ? "8-bit" : "10-bit");
+            if (path_noise_decision[each] < 0.0 || path_noise_stored[each] < 0.0)
+                $fatal(1, "odic_adc_model: %s: the %s path's noise terms must not be negative",
+                       path, each == PATH8 ? "8-bit" : "10-bit");
+        end
+        if (latch_delay_min <= 0.0 || latch_delay <= 0.0 || latch_tau <= 0.0)
+            $fatal(1, "odic_adc_model: %s: latch_delay_min_s, latch_delay_s and latch_tau_s must be positive", path);
+    endtask
+
+    // Loads the terms of one path; an 8-bit mode without its parameters stops the run.
+    task automatic select_path(input int selected);
+        if (selected == PATH8 && !has_path8)
+            $fatal(1, "odic_adc_model: mode8 is high, but the parameter file holds no 8-bit group (preamp8_gain ...)");
+        active_path    = selected;
+        preamp_gain    = path_gain[selected];
+        preamp_tau     = path_tau[selected];
+        preamp_clip    = path_clip[selected];
+        preamp_slew    = path_slew[selected];
+        offset         = path_offset[selected];
+        noise_decision = path_noise_decision[selected];
+        noise_stored   = path_noise_stored[selected];
     endtask
 
     // ---------------------------------------------------------------------
@@ -677,28 +761,52 @@ module odic_adc_model (
     // Latch
     // ---------------------------------------------------------------------
 
-    real stored_term;
-    bit  decided_top_p_high;
+    real  stored_term;
+    bit   decided_top_p_high;
+    real  decision_delay;
+    bit   decides;
+    event fired;
 
+    // The offset and noise terms are input-referred, so they reach the latch
+    // through the preamplifier's gain. The latch regenerates from v_latch and
+    // decides after max(latch_delay_min, latch_delay + latch_tau*ln(1 mV/|v_latch|)).
     task automatic decide();
-        real sum;
-        sum = preamp_out / preamp_gain - offset + stored_term + noise_decision * next_gaussian();
-        decided_top_p_high = sum > 0.0;
+        real v_latch;
+        v_latch = preamp_out + preamp_gain * (-offset + stored_term + noise_decision * next_gaussian());
+        decided_top_p_high = v_latch > 0.0;
+        decides = v_latch != 0.0;
+        if (decides) begin
+            decision_delay = latch_delay + latch_tau * $ln(LATCH_REFERENCE_V / magnitude(v_latch));
+            if (decision_delay < latch_delay_min)
+                decision_delay = latch_delay_min;
+        end
+        -> fired;
     endtask
 
+    // A latch that has not decided when fire falls keeps both outputs high.
     initial begin
         cmp_p = 1'b1;
         cmp_n = 1'b1;
         forever begin
-            @(posedge fire);
-            #(LATCH_RESOLVE_NS);
-            if (fire) begin
-                if (decided_top_p_high)
-                    cmp_p = 1'b0;
-                else
-                    cmp_n = 1'b0;
-                @(negedge fire);
+            @(fired);
+            if (decides) begin
+                // The delay is at least latch_delay_min, which must be positive.
+                /* verilator lint_off ZERODLY */
+                fork
+                    #(decision_delay * 1.0e9);
+                    @(negedge fire);
+                join_any
+                /* verilator lint_on ZERODLY */
+                disable fork;
+                if (fire) begin
+                    if (decided_top_p_high)
+                        cmp_p = 1'b0;
+                    else
+                        cmp_n = 1'b0;
+                end
             end
+            if (fire)
+                @(negedge fire);
             cmp_p = 1'b1;
             cmp_n = 1'b1;
         end
@@ -717,6 +825,13 @@ module odic_adc_model (
 
         t = now_s();
         advance_preamp(t);
+
+        // Path of the mode. The newly selected preamplifier had its tail off,
+        // so its output starts from zero.
+        if ((mode8 === 1'b1 ? PATH8 : PATH10) != active_path) begin
+            select_path(mode8 === 1'b1 ? PATH8 : PATH10);
+            preamp_out = 0.0;
+        end
 
         // Settling terms brought to now
         for (int side = P; side <= N; side++)
@@ -785,6 +900,7 @@ module odic_adc_model (
 
         random_state = seed;
         spare_valid  = 1'b0;
+        select_path(mode8 === 1'b1 ? PATH8 : PATH10);
 
         vrefp_now     = VREFP;
         vrefn_now     = VREFN;
@@ -813,7 +929,7 @@ module odic_adc_model (
         // wait is armed in the same process as the snapshot above, so that no
         // change in between is lost.
         forever begin
-            @(trk, top_cm, top_short, cal_fb, fire, dac, VINP, VINN, VREFP, VREFN, VCM);
+            @(trk, top_cm, top_short, cal_fb, fire, mode8, dac, VINP, VINN, VREFP, VREFN, VCM);
             handle_event();
         end
     end

@@ -6,6 +6,7 @@ module odic_adc_top (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       en,
+    input  logic       res8,
     input  real        VDDA,
     input  real        VSSA,
     input  real        VREFP,
@@ -25,6 +26,7 @@ module odic_adc_top (
     logic       cal_a;
     logic       cal_fb;
     logic       fire;
+    logic       mode8;
     logic [9:0] dac;
     logic       cmp_p;
     logic       cmp_n;
@@ -33,6 +35,7 @@ module odic_adc_top (
         .clk       (clk),
         .rst_n     (rst_n),
         .en        (en),
+        .res8      (res8),
         .cmp_p     (cmp_p),
         .cmp_n     (cmp_n),
         .trk       (trk),
@@ -44,7 +47,8 @@ module odic_adc_top (
         .dac       (dac),
         .code      (code),
         .done      (done),
-        .unresolved(unresolved)
+        .unresolved(unresolved),
+        .mode8     (mode8)
     );
 
     odic_adc_model macro (
@@ -62,6 +66,7 @@ module odic_adc_top (
         .cal_a     (cal_a),
         .cal_fb    (cal_fb),
         .fire      (fire),
+        .mode8     (mode8),
         .dac       (dac),
         .cmp_p     (cmp_p),
         .cmp_n     (cmp_n)

@@ -12,11 +12,14 @@ module odic_model_bench;
     // From the edge that shows done (cycle 33) to cycle 3, halfway through tracking
     localparam int INPUT_DELAY_CLOCKS = 10;
 
+    localparam int TOGGLES = 256;
+
     typedef enum int {RAMP, SINE, DC} mode_t;
 
     logic       clk;
     logic       rst_n;
     logic       en;
+    logic       res8;
     real        VDDA;
     real        VSSA;
     real        VREFP;
@@ -33,6 +36,7 @@ module odic_model_bench;
         .clk       (clk),
         .rst_n     (rst_n),
         .en        (en),
+        .res8      (res8),
         .VDDA      (VDDA),
         .VSSA      (VSSA),
         .VREFP     (VREFP),
@@ -58,12 +62,16 @@ module odic_model_bench;
     real   sine_dbfs;
     real   sine_amplitude;
     real   sine_frequency;
+    int    sine_conversions;
     real   dc_inputs[$];
     int    conversions;
     int    skipped;
     int    out_file;
     real   vin;
     real   vin_sampled;
+    real   sampled_ns;
+    real   toggles_ns[TOGGLES];
+    int    toggle_count;
 
     function automatic real real_plusarg(input string name, input real default_value);
         string text;
@@ -78,6 +86,67 @@ module odic_model_bench;
             return default_value;
         return text.atoi();
     endfunction
+
+    // [+-] digits [. digits] [(e|E) [+-] digits]
+    function automatic bit is_number(input string text);
+        int position;
+        int digits;
+        position = 0;
+        digits = 0;
+        if (position < text.len() && (text[position] == "+" || text[position] == "-"))
+            position++;
+        while (position < text.len() && text[position] >= "0" && text[position] <= "9") begin
+            position++;
+            digits++;
+        end
+        if (position < text.len() && text[position] == ".") begin
+            position++;
+            while (position < text.len() && text[position] >= "0" && text[position] <= "9") begin
+                position++;
+                digits++;
+            end
+        end
+        if (digits == 0)
+            return 1'b0;
+        if (position < text.len() && (text[position] == "e" || text[position] == "E")) begin
+            position++;
+            digits = 0;
+            if (position < text.len() && (text[position] == "+" || text[position] == "-"))
+                position++;
+            while (position < text.len() && text[position] >= "0" && text[position] <= "9") begin
+                position++;
+                digits++;
+            end
+            if (digits == 0)
+                return 1'b0;
+        end
+        return position == text.len();
+    endfunction
+
+    // Toggle times in ns, comma-separated and rising
+    task automatic read_toggles(input string text);
+        int    start;
+        string item;
+        toggle_count = 0;
+        start = 0;
+        for (int i = 0; i <= text.len(); i++) begin
+            if (i < text.len() && text[i] != ",")
+                continue;
+            item = "";
+            if (i > start)
+                item = text.substr(start, i - 1);
+            if (!is_number(item))
+                $fatal(1, "odic_model_bench: +res8_toggles_ns: '%s' is not a time in ns", item);
+            if (toggle_count == TOGGLES)
+                $fatal(1, "odic_model_bench: +res8_toggles_ns: more than %0d times", TOGGLES);
+            toggles_ns[toggle_count] = item.atoreal();
+            if (toggles_ns[toggle_count] < 0.0
+                    || (toggle_count > 0 && toggles_ns[toggle_count] <= toggles_ns[toggle_count - 1]))
+                $fatal(1, "odic_model_bench: +res8_toggles_ns: times must rise from 0, found %s", item);
+            toggle_count++;
+            start = i + 1;
+        end
+    endtask
 
     function automatic real sine_at(input real time_ns);
         return sine_amplitude * $sin(2.0 * PI * sine_frequency * time_ns * 1.0e-9);
@@ -148,14 +217,20 @@ module odic_model_bench;
             $fatal(1, "odic_model_bench: %s holds no input", path);
     endtask
 
-    initial begin
-        clk = 1'b0;
-        forever #(CLOCK_HALF_NS) clk = ~clk;
-    end
+    // First rising edge at 0 ns, as in the transistor decks, so that both sample at the same instants
+    initial
+        forever begin
+            clk = 1'b1;
+            #(CLOCK_HALF_NS);
+            clk = 1'b0;
+            #(CLOCK_HALF_NS);
+        end
 
-    // Input at the sampling instant, for the record
-    always @(negedge dut.top_short)
+    // Input and time at the sampling instant, for the record
+    always @(negedge dut.top_short) begin
         vin_sampled <= (mode == SINE) ? sine_at($realtime) : vin;
+        sampled_ns  <= $realtime;
+    end
 
     initial begin
         string text;
@@ -175,6 +250,15 @@ module odic_model_bench;
             mode = DC;
         else
             $fatal(1, "odic_model_bench: unknown +mode=%s (ramp, sine or dc)", text);
+
+        case (int_plusarg("res8", 0))
+            0: res8 = 1'b0;
+            1: res8 = 1'b1;
+            default: $fatal(1, "odic_model_bench: +res8 must be 0 or 1");
+        endcase
+        toggle_count = 0;
+        if ($value$plusargs("res8_toggles_ns=%s", text))
+            read_toggles(text);
 
         vdd  = real_plusarg("vdd", 1.8);
         vref = real_plusarg("vref", 1.5);
@@ -200,8 +284,15 @@ module odic_model_bench;
                     $fatal(1, "odic_model_bench: +sine_count must be at least 1");
                 sine_amplitude = vref * 10.0 ** (sine_dbfs / 20.0);
                 sine_frequency = real'(sine_cycles) / real'(sine_count) * SAMPLE_RATE_HZ;
-                conversions = sine_count + 1;
-                skipped = 1;
+                // A record for the spectrum leaves out the first conversion; a comparison
+                // with the transistors keeps every one from reset
+                sine_conversions = int_plusarg("sine_conversions", sine_count);
+                skipped = int_plusarg("sine_skip", 1);
+                if (sine_conversions < 1)
+                    $fatal(1, "odic_model_bench: +sine_conversions must be at least 1");
+                if (skipped < 0)
+                    $fatal(1, "odic_model_bench: +sine_skip must not be negative");
+                conversions = sine_conversions + skipped;
             end
             default: begin
                 if (!$value$plusargs("dc_file=%s", text))
@@ -235,6 +326,17 @@ module odic_model_bench;
                 end
             join_none
 
+        // A toggle at 0 ns waits for no time at all, which lint would flag
+        /* verilator lint_off ZERODLY */
+        if (toggle_count > 0)
+            fork
+                for (int toggle = 0; toggle < toggle_count; toggle++) begin
+                    #(toggles_ns[toggle] - $realtime);
+                    res8 = !res8;
+                end
+            join_none
+        /* verilator lint_on ZERODLY */
+
         #(RESET_NS) rst_n = 1'b1;
 
         // Code and done are registered on the same edge, so the code is read a half clock later.
@@ -242,7 +344,8 @@ module odic_model_bench;
             @(posedge done);
             @(negedge clk);
             if (conversion >= skipped)
-                $fdisplay(out_file, "%0d %.9e %0d %0d", conversion - skipped, vin_sampled, code, unresolved);
+                $fdisplay(out_file, "%0d %.9e %0d %0d %0d %.12e", conversion - skipped, vin_sampled, code, unresolved,
+                          dut.mode8, sampled_ns * 1.0e-9);
             if (mode != SINE && conversion + 1 < conversions) begin
                 repeat (INPUT_DELAY_CLOCKS) @(posedge clk);
                 apply(input_of(conversion + 1));

@@ -2,17 +2,19 @@
 //
 // One conversion takes 40 clock cycles, counted by `cycle`. The latch
 // calibrates while the input is tracked (cycles 35-39 and 0-10), the top
-// plates are released and sampled in cycles 11-12, and ten bit cycles of two
-// clocks follow (13-32): phase A resets the latch while the DAC settles, phase B
-// fires it, and the decision is read on the edge that ends B. Every control is
-// a flop, so each changes only on a rising edge. Reset and a low `en` hold the
-// state of cycle 35, so the first conversion after either gets its full
-// calibration.
+// plates are sampled in cycles 11-12, and bit cycles of two clocks follow from
+// cycle 13, in which phase A resets the latch while the DAC settles and phase B
+// fires it. In 8-bit mode only bits 9 to 2 are tried (cycles 13-28) and cycles
+// 29-32 pass without a trial, and mode8 takes res8 only on the edges that leave
+// cycle 34 or 35, so a whole conversion, calibration included, runs in one mode.
+// Every control is a flop, and reset or a low `en` holds the state of cycle 35,
+// so the first conversion after either gets its full calibration.
 
 module odic_sequencer (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       en,
+    input  logic       res8,
     input  logic       cmp_p,
     input  logic       cmp_n,
     output logic       trk,
@@ -24,7 +26,8 @@ module odic_sequencer (
     output logic [9:0] dac,
     output logic [9:0] code,
     output logic       done,
-    output logic       unresolved
+    output logic       unresolved,
+    output logic       mode8
 );
 
     localparam int unsigned CYCLES      = 40;
@@ -55,11 +58,19 @@ module odic_sequencer (
             cycle_next = cycle + 6'd1;
     end
 
+    // Bit under test in a bit cycle (A phases are odd cycles 13-31, B phases even 14-32)
+    function automatic int unsigned bit_of(input logic [5:0] c);
+        return 9 - ((int'(c) - FIRST_BIT) >> 1);
+    endfunction
+
+    // Cycles of a bit that the mode tries
+    function automatic logic is_trial(input logic [5:0] c, input logic eight);
+        return c >= 6'(FIRST_BIT) && c < 6'(DONE_CYCLE) && bit_of(c) >= (eight ? 2 : 0);
+    endfunction
+
     // Controls of the cycle being entered
-    function automatic logic [5:0] controls(input logic [5:0] c);
+    function automatic logic [5:0] controls(input logic [5:0] c, input logic eight);
         // {trk, top_cm, top_short, cal_a, cal_fb, fire}
-        logic bit_phase_b;
-        bit_phase_b = (c >= 6'(FIRST_BIT)) && (c < 6'(DONE_CYCLE)) && c[0] == 1'b0;
         if (c >= 6'(IDLE_CYCLE) || c <= 6'd3)
             return 6'b111110;
         else if (c <= 6'd9)
@@ -73,27 +84,29 @@ module odic_sequencer (
         else if (c == 6'(CLAMP_CYCLE))
             return 6'b011000;
         else
-            return {5'b00000, bit_phase_b};
-    endfunction
-
-    // Bit under test in the cycle that is ending (B phases are even cycles 14-32)
-    function automatic int unsigned bit_of(input logic [5:0] c);
-        return 9 - ((int'(c) - FIRST_BIT) >> 1);
+            return {5'b00000, is_trial(c, eight) && c[0] == 1'b0};
     endfunction
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             cycle      <= 6'(IDLE_CYCLE);
-            {trk, top_cm, top_short, cal_a, cal_fb, fire} <= controls(6'(IDLE_CYCLE));
+            {trk, top_cm, top_short, cal_a, cal_fb, fire} <= controls(6'(IDLE_CYCLE), 1'b0);
             dac        <= '0;
             code       <= '0;
             done       <= 1'b0;
             unresolved <= 1'b0;
             timed_out  <= 1'b0;
+            mode8      <= 1'b0;
         end else begin
             cycle <= cycle_next;
-            {trk, top_cm, top_short, cal_a, cal_fb, fire} <= controls(cycle_next);
+            {trk, top_cm, top_short, cal_a, cal_fb, fire} <= controls(cycle_next, mode8);
             done <= en && (cycle_next == 6'(DONE_CYCLE));
+
+            // The mode changes only between conversions, and on every edge
+            // that holds cycle 35, so that reset or en low never leave a
+            // stale mode for the next conversion.
+            if (cycle == 6'(CLAMP_CYCLE) || cycle == 6'(IDLE_CYCLE))
+                mode8 <= res8;
 
             if (!en) begin
                 dac       <= '0;
@@ -101,18 +114,25 @@ module odic_sequencer (
             end else if (cycle_next == 6'(FIRST_BIT)) begin
                 dac       <= 10'b10_0000_0000;
                 timed_out <= 1'b0;
-            end else if (cycle >= 6'(FIRST_BIT + 1) && cycle <= 6'(DONE_CYCLE - 1) && cycle[0] == 1'b0) begin
+            end else if (is_trial(cycle, mode8) && cycle[0] == 1'b0) begin
                 // End of a B phase: keep or drop the bit, try the next one
                 dac[bit_of(cycle)] <= decision;
-                if (bit_of(cycle) != 0)
+                if (bit_of(cycle) != (mode8 ? 2 : 0))
                     dac[bit_of(cycle) - 1] <= 1'b1;
                 timed_out <= timed_out | stalled;
-                if (cycle == 6'(DONE_CYCLE - 1)) begin
+            end else if (cycle_next == 6'(IDLE_CYCLE)) begin
+                dac <= '0;
+            end
+
+            // Result on the edge that ends cycle 32
+            if (en && cycle == 6'(DONE_CYCLE - 1)) begin
+                if (mode8) begin
+                    code       <= {dac[9:2], 2'b00};
+                    unresolved <= timed_out;
+                end else begin
                     code       <= {dac[9:1], decision};
                     unresolved <= timed_out | stalled;
                 end
-            end else if (cycle_next == 6'(IDLE_CYCLE)) begin
-                dac <= '0;
             end
         end
     end

@@ -56,9 +56,30 @@ def sine(tone_bin=2039, points=4096, phase=0.3, third_dbc=None, noise_lsb=0.0, s
     return codes
 
 
-def write_codes(path, vins, codes):
-    Path(path).write_text("".join(f"{n} {vin:.12g} {code} 0\n"
+def write_codes(path, vins, codes, mode8=0):
+    Path(path).write_text("".join(f"{n} {vin:.12g} {code} 0 {mode8} {2.25e-6 + 5e-6 * n:.12e}\n"
                                   for n, (vin, code) in enumerate(zip(vins, codes))))
+
+
+# 8-bit mode: code[9:2] of the converter's word, 1 LSB8 = 4 LSB
+
+LSB8 = 3 / 256
+
+
+def ramp8(per_lsb8=32, shifts=None):
+    """(vins, 10-bit words) of an 8-bit converter on a ramp, transition k moved by shifts[k] LSB8."""
+    levels = [-1.5 + k * LSB8 for k in range(1, 256)]
+    for code, shift in (shifts or {}).items():
+        levels[code - 1] += shift * LSB8
+    steps = 260 * per_lsb8
+    start = -1.5 - 2 * LSB8
+    vins = [start + position * (260 * LSB8) / steps for position in range(steps + 1)]
+    return vins, [4 * bisect.bisect_right(levels, vin) for vin in vins]
+
+
+def sine8(tone_bin=2039, points=4096, phase=0.3):
+    return [4 * metrics.ideal_code(AMPLITUDE * math.sin(2 * math.pi * tone_bin * n / points + phase), bits=8)
+            for n in range(points)]
 
 
 class CodeDensity(unittest.TestCase):
@@ -266,6 +287,59 @@ class Agreement(unittest.TestCase):
             metrics.agreement([], [])
 
 
+class EightBit(unittest.TestCase):
+    def test_ideal_code(self):
+        # vin = -1.5 V + 100.5 LSB8 lies in code 100 of 256 and code 402 of 1024
+        vin = -1.5 + 100.5 * LSB8
+        self.assertEqual(metrics.ideal_code(vin, bits=8), 100)
+        self.assertEqual(metrics.ideal_code(vin), 402)
+        self.assertEqual(metrics.ideal_code(1.6, bits=8), 255)
+        self.assertEqual(metrics.ideal_code(-1.6, bits=8), 0)
+
+    def test_words_to_codes(self):
+        self.assertEqual(metrics.at_resolution([0, 4, 1020], 8), [0, 1, 255])
+        self.assertEqual(metrics.at_resolution([0, 5, 1023], 10), [0, 5, 1023])
+        for words in ([0, 6, 8], [1023], [1024], [-4]):
+            with self.assertRaises(metrics.MetricsError):
+                metrics.at_resolution(words, 8)
+        with self.assertRaises(metrics.MetricsError):
+            metrics.at_resolution([0, 4], 9)
+
+    def test_narrow_code_after_wide(self):
+        # Transition 101 moved up half an LSB8: code 100 is 1.5 LSB8 wide and code 101 is 0.5
+        vins, words = ramp8(shifts={101: 0.5})
+        figures = metrics.ramp_metrics(vins, metrics.at_resolution(words, 8), bits=8)
+        self.assertAlmostEqual(figures["dnl"][100], 0.5, delta=1.5 / 32)
+        self.assertAlmostEqual(figures["dnl"][101], -0.5, delta=1.5 / 32)
+        self.assertAlmostEqual(figures["dnl_max_lsb"], 0.5, delta=1.5 / 32)
+        self.assertAlmostEqual(figures["inl_max_lsb"], 0.5, delta=1.5 / 32)
+        self.assertEqual(figures["inl_code"], 101)
+        self.assertEqual(figures["missing_codes"], 0)
+        self.assertAlmostEqual(figures["lsb_width_uv"] * 1e-6 / LSB8, 1, delta=1e-3)
+
+    def test_ramp_in_the_wrong_resolution(self):
+        vins, words = ramp8()
+        with self.assertRaises(metrics.MetricsError):
+            metrics.ramp_metrics(vins, words, bits=8)
+        with self.assertRaises(metrics.MetricsError):
+            metrics.ramp_metrics(vins, words)
+
+    def test_ideal_quantizer(self):
+        # 6.02*8 + 1.76 - 1 = 48.92 dB; the noise power of the coherent record scatters as at
+        # 10 bits, so 0.2 dB holds three sigma
+        ideal = 10 * math.log10((AMPLITUDE ** 2 / 2) / (LSB8 ** 2 / 12))
+        figures = metrics.sine_metrics(metrics.at_resolution(sine8(), 8), bits=8)
+        self.assertAlmostEqual(figures["sndr_db"], ideal, delta=0.2)
+        self.assertAlmostEqual(figures["enob_bits"], (ideal - 1.76) / 6.02, delta=0.2 / 6.02)
+        self.assertAlmostEqual(figures["signal_dbfs"], -1, delta=0.01)
+
+    def test_codes_out_of_range(self):
+        with self.assertRaises(metrics.MetricsError):
+            metrics.sine_metrics(sine8(), bits=8)
+        with self.assertRaises(metrics.MetricsError):
+            metrics.sine_metrics(metrics.at_resolution(sine8(), 8), bits=12)
+
+
 class CodesFile(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
@@ -281,9 +355,11 @@ class CodesFile(unittest.TestCase):
         self.assertIn(f"{self.path}:{line}:", str(caught.exception))
 
     def test_reads_fields(self):
-        self.path.write_text("0 -1.25 85 0\n1 0.5e-3 512 1\n")
-        self.assertEqual(metrics.read_codes(self.path),
-                         [(0, -1.25, 85, 0), (1, 0.0005, 512, 1)])
+        self.path.write_text("0 -1.25 85 0 0 2.25e-06\n1 0.5e-3 512 1 1 7.250000000000e-06\n")
+        conversions = metrics.read_codes(self.path)
+        self.assertEqual(conversions, [(0, -1.25, 85, 0, 0, 2.25e-6), (1, 0.0005, 512, 1, 1, 7.25e-6)])
+        self.assertEqual([row.mode8 for row in conversions], [0, 1])
+        self.assertEqual([row.sampled_s for row in conversions], [2.25e-6, 7.25e-6])
 
     def test_missing_and_empty(self):
         for text in (None, "", "\n"):
@@ -294,20 +370,28 @@ class CodesFile(unittest.TestCase):
             self.assertIn(str(self.path), str(caught.exception))
 
     def test_garbled_lines(self):
-        self.assert_rejected("0 0.1 345 0\n1 0.2 346\n", 2)
-        self.assert_rejected("0 0.1 345 0 7\n", 1)
-        self.assert_rejected("0 0.1 345 0\n1 0.2 34x 0\n", 2)
-        self.assert_rejected("0 volts 345 0\n", 1)
-        self.assert_rejected("0 0.1 345.0 0\n", 1)
-        self.assert_rejected("0 nan 345 0\n", 1)
-        self.assert_rejected("0 0.1 345 0\n\n2 0.3 346 0\n", 2)
+        self.assert_rejected("0 0.1 345 0 0 1e-6\n1 0.2 346 0 0\n", 2)
+        self.assert_rejected("0 0.1 345 0\n", 1)
+        self.assert_rejected("0 0.1 345 0 0 1e-6 7\n", 1)
+        self.assert_rejected("0 0.1 345 0 0 1e-6\n1 0.2 34x 0 0 2e-6\n", 2)
+        self.assert_rejected("0 volts 345 0 0 1e-6\n", 1)
+        self.assert_rejected("0 0.1 345.0 0 0 1e-6\n", 1)
+        self.assert_rejected("0 nan 345 0 0 1e-6\n", 1)
+        self.assert_rejected("0 0.1 345 0 0 inf\n", 1)
+        self.assert_rejected("0 0.1 345 0 0 later\n", 1)
+        self.assert_rejected("0 0.1 345 0 0 1e-6\n\n2 0.3 346 0 0 2e-6\n", 2)
 
     def test_code_out_of_range(self):
-        self.assert_rejected("0 0.1 1023 0\n1 0.2 1024 0\n", 2)
-        self.assert_rejected("0 0.1 -1 0\n", 1)
+        self.assert_rejected("0 0.1 1023 0 0 1e-6\n1 0.2 1024 0 0 2e-6\n", 2)
+        self.assert_rejected("0 0.1 -1 0 0 1e-6\n", 1)
 
     def test_unresolved_flag(self):
-        self.assert_rejected("0 0.1 345 2\n", 1)
+        self.assert_rejected("0 0.1 345 2 0 1e-6\n", 1)
+
+    def test_mode(self):
+        self.assert_rejected("0 0.1 344 0 2 1e-6\n", 1)
+        self.assert_rejected("0 0.1 344 0 -1 1e-6\n", 1)
+        self.assert_rejected("0 0.1 344 0 1.0 1e-6\n", 1)
 
 
 class CommandLine(unittest.TestCase):
@@ -342,6 +426,29 @@ class CommandLine(unittest.TestCase):
         for name in ("sndr_db", "sfdr_db", "thd_db", "enob_bits", "signal_dbfs"):
             self.assertIn(name, figures)
 
+    def test_ramp_8bit(self):
+        vins, words = ramp8(per_lsb8=8, shifts={101: 0.5})
+        write_codes(self.root / "ramp8.txt", vins, words, mode8=1)
+        run, figures = self.run_metrics("ramp", str(self.root / "ramp8.txt"), "--bits", "8")
+        self.assertEqual(run.returncode, 0, run.stderr)
+        self.assertEqual(figures["inl_code"], "101")
+        self.assertAlmostEqual(float(figures["dnl_max_lsb"]), 0.5, delta=1 / 8)
+        self.assertAlmostEqual(float(figures["lsb_width_uv"]), 1e6 * LSB8, delta=0.01e6 * LSB8)
+
+    def test_sine_8bit(self):
+        write_codes(self.root / "sine8.txt", [0.0] * 4096, sine8(), mode8=1)
+        run, figures = self.run_metrics("sine", str(self.root / "sine8.txt"), "--bits", "8")
+        self.assertEqual(run.returncode, 0, run.stderr)
+        self.assertAlmostEqual(float(figures["sndr_db"]), 48.92, delta=0.2)
+
+    def test_10bit_codes_as_8bit_fail(self):
+        write_codes(self.root / "ramp.txt", *ramp(ideal_transitions(), per_lsb=2))
+        run, _ = self.run_metrics("ramp", str(self.root / "ramp.txt"), "--bits", "8")
+        self.assertNotEqual(run.returncode, 0)
+        self.assertIn("8-bit", run.stderr)
+        run, _ = self.run_metrics("ramp", str(self.root / "ramp.txt"), "--bits", "9")
+        self.assertNotEqual(run.returncode, 0)
+
     def test_agree(self):
         write_codes(self.root / "a.txt", [0.0] * 3, [100, 200, 300])
         write_codes(self.root / "b.txt", [0.0] * 3, [100, 198, 301])
@@ -351,7 +458,7 @@ class CommandLine(unittest.TestCase):
         self.assertEqual(figures["code_diff_index"], "1")
 
     def test_error_is_one_line(self):
-        (self.root / "bad.txt").write_text("0 0.1 2000 0\n")
+        (self.root / "bad.txt").write_text("0 0.1 2000 0 0 1e-6\n")
         run, _ = self.run_metrics("sine", str(self.root / "bad.txt"))
         self.assertNotEqual(run.returncode, 0)
         self.assertEqual(len(run.stderr.strip().splitlines()), 1)
