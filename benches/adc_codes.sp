@@ -50,20 +50,21 @@ vvinn vinn_src 0 pwl(0 {vcm-vin1/2}
 rinp vinp_src vinp 100
 rinn vinn_src vinn 100
 
-* Clock, reset and enable
+* Clock, reset, enable and 10-bit resolution
 vclk clk 0 pulse(0 {vdd} 0 1n 1n 61.5n 125n)
 vrst rst_n 0 pwl(0 0 180n 0 181n {vdd})
 ven en 0 {vdd}
+vres8 res8 0 0
 
 * Sequencer in d_cosim; vectors are listed MSB first
-abr_in [cmp_n cmp_p en rst_n clk] [d_cmp_n d_cmp_p d_en d_rst_n d_clk] to_digital
-adut [d_cmp_n d_cmp_p d_en d_rst_n d_clk]
-+ [d_unres d_done d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
+abr_in [res8 cmp_n cmp_p en rst_n clk] [d_res8 d_cmp_n d_cmp_p d_en d_rst_n d_clk] to_digital
+adut [d_res8 d_cmp_n d_cmp_p d_en d_rst_n d_clk]
++ [d_mode8 d_unres d_done d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
 + d_dac9 d_dac8 d_dac7 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0
 + d_fire d_cal_fb d_cal_a d_top_short d_top_cm d_trk] sequencer
-abr_ctl [d_trk d_top_cm d_top_short d_cal_a d_cal_fb d_fire
+abr_ctl [d_trk d_top_cm d_top_short d_cal_a d_cal_fb d_fire d_mode8
 + d_dac9 d_dac8 d_dac7 d_dac6 d_dac5 d_dac4 d_dac3 d_dac2 d_dac1 d_dac0]
-+ [trk top_cm top_short cal_a cal_fb fire dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0] to_analog
++ [trk top_cm top_short cal_a cal_fb fire mode8 dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0] to_analog
 abr_out [d_done d_unres d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]
 + [done unres c9 c8 c7 c6 c5 c4 c3 c2 c1 c0] to_analog
 .model sequencer d_cosim simulation="$ROOT/build/cosim/odic_sequencer.so"
@@ -72,7 +73,7 @@ abr_out [d_done d_unres d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0]
 
 * Converter
 xadc vdda 0 vrefp 0 vcm vinp vinn ibias
-+ trk top_cm top_short cal_a cal_fb fire
++ trk top_cm top_short cal_a cal_fb fire mode8
 + dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
 + cmp_p cmp_n odic_adc
 

@@ -32,7 +32,10 @@ xbca cal_a_pin cal_a cal_a_b vdda 0 odic_inbuf
 xbcf cal_fb_pin cal_fb cal_fb_b vdda 0 odic_inbuf
 xbfi fire_pin fire fire_b vdda 0 odic_inbuf
 
-xcmp inp inn outp outn vbp vbn_casc cal_a cal_fb fire vdda 0 odic_comparator
+* path select: 0 for the 10-bit preamplifier, 1 for the 8-bit one
+.param mode8 = 0
+vmode8 mode8 0 {mode8*vdd}
+xcmp inp inn outp outn vbp vbn_casc cal_a cal_fb fire mode8 vdda 0 odic_comparator
 * sequencer input pins
 coutp outp 0 5f
 coutn outn 0 5f

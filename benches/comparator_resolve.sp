@@ -34,7 +34,10 @@ xbca cal_a_pin cal_a cal_a_b vdda 0 odic_inbuf
 xbcf cal_fb_pin cal_fb cal_fb_b vdda 0 odic_inbuf
 xbfi fire_pin fire fire_b vdda 0 odic_inbuf
 
-xcmp inp inn outp outn vbp vbn_casc cal_a cal_fb fire vdda 0 odic_comparator
+* path select: 0 for the 10-bit preamplifier, 1 for the 8-bit one
+.param mode8 = 0
+vmode8 mode8 0 {mode8*vdd}
+xcmp inp inn outp outn vbp vbn_casc cal_a cal_fb fire mode8 vdda 0 odic_comparator
 * sequencer input pins
 coutp outp 0 5f
 coutn outn 0 5f
@@ -45,7 +48,10 @@ save v(outp) v(outn) v(fire) v(vdda)
 tran 1n 3300n 0 1n
 let half = v(vdda)[0]/2
 
-* Fire edge to output, each small decision within its own B phase
+* Fire edge to output, each small decision within its own B phase. A decision that never
+* comes keeps the 1 us set here, since a failed meas leaves its vector as it was.
+let t_pos = 1e-6
+let t_neg = 1e-6
 meas tran t_pos trig v(fire) val=$&half td=2600n rise=1 targ v(outp) val=$&half td=2600n fall=1
 meas tran t_neg trig v(fire) val=$&half td=3100n rise=1 targ v(outn) val=$&half td=3100n fall=1
 let t_resolve_ns = 1e9*max(t_pos, t_neg)

@@ -42,8 +42,11 @@ vdac8 dac8 0 pwl(0 0 2500n 0 2501n {vdd})
 vdac0 dac0 0 pwl(0 0 4000n 0 4001n {vdd})
 
 * Converter
+* 10-bit path
+vmode8 mode8 0 0
+
 xadc vdda 0 vrefp 0 vcm vinp vinn ibias
-+ trk top_cm top_short cal_a cal_fb fire
++ trk top_cm top_short cal_a cal_fb fire mode8
 + dac9 dac8 0 0 0 0 0 0 0 dac0
 + cmp_p cmp_n odic_adc
 * sequencer input pins

@@ -32,8 +32,11 @@ vd2 dac2 0 0
 vd1 dac1 0 0
 vd0 dac0 0 0
 
+* 10-bit path
+vmode8 mode8 0 0
+
 xadc vdda 0 vrefp vrefn vcm vinp vinn ibias
-+ trk top_cm top_short cal_a cal_fb fire
++ trk top_cm top_short cal_a cal_fb fire mode8
 + dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
 + cmp_p cmp_n odic_adc
 

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Layout of odic_comparator (preamplifier and latch) for sky130A, drawn with klayout.db."""
+"""Layout of odic_comparator (both preamplifiers, path switches and latch) for sky130A, drawn with klayout.db."""
 
 import math
 import sys
+from collections import namedtuple
 from contextlib import contextmanager
 from functools import partial
 
@@ -108,8 +109,9 @@ def finger_width(l, gates, polarity):
     return 2 * (contact + 0.145) + gates * l + (gates - 1) * 2 * contact
 
 
-def fingers(w, l, gates, polarity, lvt=False):
-    """Gates sharing one diffusion from x = 0, each contacted below it. Returns strip and gate x."""
+def fingers(w, l, gates, polarity, lvt=False, strapped=True):
+    """Gates sharing one diffusion from x = 0, each contacted below it. Returns strip and gate x. Strips
+    not strapped keep met1 only at their far end."""
     contact = contact_of(polarity)
     edge = contact + 0.145
     pitch = l + 2 * contact
@@ -132,8 +134,8 @@ def fingers(w, l, gates, polarity, lvt=False):
     for x in strip_x:
         licons(x - 0.085, 0.06, x + 0.085, w - 0.06)
         rect("li", x - 0.085, -0.1, x + 0.085, w + 0.1)
-        mcons(x - 0.085, 0.06, x + 0.085, w - 0.06)
-        rect("met1", x - 0.145, PIN_Y, x + 0.145, w)
+        mcons(x - 0.085, 0.06 if strapped else w - 0.6, x + 0.085, w - 0.06)
+        rect("met1", x - 0.145, PIN_Y if strapped else w - 0.7, x + 0.145, w)
     return strip_x, gate_x
 
 
@@ -364,9 +366,10 @@ def track_ys(tracks, first_y):
     return {net: first_y - TRACK_PITCH * index for index, nets in enumerate(tracks) for net in nets.split()}
 
 
-def channel(tracks, first_y, pins, landings=(), symmetric=()):
+def channel(tracks, first_y, pins, landings=(), symmetric=(), matched=()):
     """tracks: nets from first_y down. landings: (net, x, metal) met3/met4 drops onto a track. A net
-    in symmetric also spans its mirror image, so both halves of the latch see it alike."""
+    in symmetric also spans its mirror image, so both halves of the latch see it alike, and the nets
+    of a matched pair both span the two together."""
     track_y, spans = track_ys(tracks, first_y), {}
     for net, x, y, metal in pins:
         ty = track_y[net]
@@ -381,6 +384,10 @@ def channel(tracks, first_y, pins, landings=(), symmetric=()):
         stack(x, track_y[net], (2, 3 if metal == "met3" else 4))
         rect("met3", x - 0.19, track_y[net] - 0.32, x + 0.19, track_y[net] + 0.32)
         spans.setdefault(net, []).append(x)
+    for pair in matched:
+        both = [x for net in pair for x in spans[net]]
+        for net in pair:
+            spans[net] = list(both)
     for net, xs in spans.items():
         xs += [2 * AXIS - x for x in xs] if net in symmetric else []
         rect("met2", min(xs) - 0.2, track_y[net] - 0.185, max(xs) + 0.2, track_y[net] + 0.185)
@@ -404,14 +411,17 @@ CH2_TRACKS = [
 # Channel 1 from the p row down. Most latch pins are on the n row, so the held and moving nodes take
 # the tracks next to it, kept apart by free tracks, and the control lines the tracks above them. A
 # track named shield_* is a narrow VSSA line from spine to spine: the one between the sources and the
-# held cascode gates keeps g11 and g12 from following src1 and src2 as the calibration settles.
+# held cascode gates keeps g11 and g12 from following src1 and src2 as the calibration settles. Both
+# latch inputs come in from the switches at the left, so lat_p and lat_n take a track each, matched in
+# length, with a free track either side of each.
 CH1_TRACKS = [
-    "f_late_n", "a_late_n", "pre_p pre_n nr_m", "vbp", "g3 g4", "a_late", "cal_n", "cal", "casc", "a_d", "sfb",
-    "aux_m vbn_casc", "vbn_reset", "", "src1", "src2", "shield_a", "g11 g12 f_d", "x1 x2", "", "g5 g6", "", "hg1 hg2", "",
-    "srst_n", "srst", "", "g7 g8", "fb1 fb2",
+    "f_late_n", "a_late_n", "vbp", "", "lat_p nr_m", "", "lat_n", "", "g3 g4", "a_late", "cal_n", "cal", "casc",
+    "a_d", "sfb", "aux_m vbn_casc", "vbn_reset", "", "src1", "src2", "shield_a", "g11 g12 f_d", "x1 x2", "",
+    "g5 g6", "", "hg1 hg2", "", "srst_n", "srst", "", "g7 g8", "fb1 fb2",
 ]
 DOWNWARD = ["saux", "f_late"]
 SYMMETRIC = ["srst", "srst_n", "f_late_n", "a_late", "a_late_n", "a_d", "sfb", "cal", "cal_n"]
+MATCHED = [("lat_p", "lat_n")]
 Y_NB = Y_PB + 2.4 + (len(CH2_TRACKS) - 1) * TRACK_PITCH
 Y_NA = Y_NB + 0.84 + 2 + 1.61  # the two n rows share one tap strip
 Y_PA = Y_NA + 2.5 + (len(CH1_TRACKS) - 1) * TRACK_PITCH
@@ -503,8 +513,8 @@ def latch():
     wells = [(sources[-1][1], sources[0][1] + width_of("m3b")), (inner[0][1], 2 * AXIS - inner[0][1]),
              (2 * AXIS - sources[0][1] - width_of("m3b"), max(x + width_of(name) for name, x, _ in p_right))]
     pins_pa = row(sources + inner + [("sdc_p", centre, False)] + p_right, Y_PA, False, "p", wells)
-    pins_m1 = input_device(m1_x, False, "src1", "hg1", "pre_p")
-    pins_m2 = input_device(2 * AXIS - m1_x - m1_width, True, "src2", "hg2", "pre_n")
+    pins_m1 = input_device(m1_x, False, "src1", "hg1", "lat_p")
+    pins_m2 = input_device(2 * AXIS - m1_x - m1_width, True, "src2", "hg2", "lat_n")
     return pins_pa + pins_m1 + pins_m2 + pins_na, pins_logic, (span[0] - 0.5, span[1] + 0.5)
 
 
@@ -525,7 +535,7 @@ def latch_wiring(pins_core, pins_logic, extent, landings):
     lanes |= {net: extent[1] + 0.8 + index * LANE_PITCH for index, net in enumerate(RIGHT_LANES)}
     lane_landings = [(net, x, "met3") for net, x in lanes.items()]
     low = channel(CH2_TRACKS, Y_NB - 1.5, pins_logic, lane_landings)
-    high = channel(CH1_TRACKS, Y_PA - 1.0, pins_core, lane_landings + landings, SYMMETRIC)
+    high = channel(CH1_TRACKS, Y_PA - 1.0, pins_core, lane_landings + landings, SYMMETRIC, MATCHED)
     assert min(low.values()) > Y_PB + 0.85 and min(high.values()) > Y_NA + 1.45, "a channel is too short"
     for net, x in lanes.items():
         drop(net, x, low[net], high[net], "met3")
@@ -579,6 +589,13 @@ def crossing(box, net, y):
     rect("met3", x - 0.19, bar_y - 0.32, x + 0.19, bar_y + 0.32)
 
 
+def clear(pins, net, x):
+    """Checks that a drop of net onto channel 1 at x misses the N straps rising past its track."""
+    track_y = track_ys(CH1_TRACKS, Y_PA - 1.0)
+    assert all(abs(px - x) >= 0.66 for other, px, py, metal in pins
+               if metal == "met3" and other != net and track_y[other] > track_y[net] - 0.8), f"{net} meets a strap"
+
+
 def capacitors(pins):
     """The latch's capacitor pairs, each just wide enough to cover its drops, which land from the axis
     out where no other N strap rises past their tracks. Returns the drops as (net, x, top y)."""
@@ -627,28 +644,40 @@ def capacitors(pins):
     return drops
 
 
-# Preamplifier, drawn with its fingers upright and then turned to lie along the top
+# Preamplifiers, each drawn with its fingers upright and then turned
 
-PAIR_W, PAIR_L = 16, 0.65
+PAIR_L = 0.65
+Pair = namedtuple("Pair", "w units tail_l tail_shift one two outputs bulk")
 
-# gates: A B B A over B A A B with a dummy at each end, and the strips between them
-ROW_ONE = ["tail", "inp", "inn", "inn", "inp", "tail"]
-ROW_TWO = ["tail", "inn", "inp", "inp", "inn", "tail"]
-STRIPS_ONE = ["tail", "outn", "tail", "outp", "tail", "outn", "tail"]
-STRIPS_TWO = ["tail", "outp", "tail", "outn", "tail", "outp", "tail"]
+# Rows of gates, A B B A over B A A B with a dummy at each end, each with the strips between them.
+# outputs holds the lanes where the output lines cross the tracks.
+PAIR10 = Pair(16, 6, 2, 0.6,
+              (["tail", "inp", "inn", "inn", "inp", "tail"], ["tail", "outn", "tail", "outp", "tail", "outn", "tail"]),
+              (["tail", "inn", "inp", "inp", "inn", "tail"], ["tail", "outp", "tail", "outn", "tail", "outp", "tail"]),
+              {"outp": 11.39, "outn": 12.59}, "tail")
+PAIR8 = Pair(8, 3, 2.1, 0,
+             (["tail", "inp", "inn", "inn", "inp", "tail"], ["tail", "outn", "tail", "outp", "tail", "outn", "tail"]),
+             (["tail", "inn", "inp", "inp", "inn", "tail"], ["tail", "outp", "tail", "outn", "tail", "outp", "tail"]),
+             {"outp": 13.07, "outn": 14.27}, "VDDA")
 GATE_TRACKS = {("one", "inp"): 2.7, ("one", "inn"): 2.15, ("two", "inn"): 1.55, ("two", "inp"): 1.0}
-TOP_TRACKS = {"outp": 21.3, "tail": 21.85, "outn": 22.4, "vbp": 22.95}  # the tail between the outputs
-BOTTOM_TRACKS = {"outn": -17.3, "tail": -17.85, "outp": -18.4}
-PAIR_LANES = {"inp": -2.0, "inn": -2.7, "tail": -3.6, "outp": 11.39, "outn": 12.59}
-TAIL_Y = 23.9
+PAIR_LANES = {"inp": -2.0, "inn": -2.7, "tail": -3.6}
 
 
-def pair_row(gates, strips, flip):
-    """One row of the input pair at y = 3.7 (upright) or y = 0 (flipped). Returns gate and strip pins."""
+def pair_tracks(w):
+    """The tracks above the first row and below the second; the tail runs between the outputs."""
+    top = {"outp": w + 5.3, "tail": w + 5.85, "outn": w + 6.4, "vbp": w + 6.95}
+    bottom = {"outn": -w - 1.3, "tail": -w - 1.85, "outp": -w - 2.4}
+    return top, bottom
+
+
+def pair_row(w, gates, strips, flip):
+    """One row of an input pair at y = 3.7 (upright) or y = 0 (flipped). Returns gate and strip pins."""
     y = 0 if flip else 3.7
     gate_pins, strip_pins = [], []
     with frame(0, y, flip=flip):
-        strip_x, gate_x = fingers(PAIR_W, PAIR_L, len(gates), "p", lvt=True)
+        # The strips are li alone: met1 along them added about 2 fF to each output of the 8-bit
+        # pair, most of it to the tail strips beside them.
+        strip_x, gate_x = fingers(w, PAIR_L, len(gates), "p", lvt=True, strapped=False)
         for end in ((0, 0), (-1, -1)):
             strip, gate = strip_x[end[0]], gate_x[end[1]]
             rect("li", min(strip, gate) - 0.085, -0.5, max(strip, gate) + 0.085, -0.1)
@@ -656,13 +685,16 @@ def pair_row(gates, strips, flip):
             if net != "tail":
                 gate_pins.append((net, *outer(x, PIN_Y)))
         for net, x in zip(strips, strip_x):
-            strip_pins.append((net, *outer(x, PAIR_W)))
+            strip_pins.append((net, *outer(x, w)))
     return gate_pins, strip_pins
 
 
-def pair_block():
-    """Input pair, its tail devices and their tracks, in upright coordinates."""
-    width = finger_width(PAIR_L, len(ROW_TWO), "p")
+def pair_block(pair):
+    """Input pair, its tail devices and their tracks, in upright coordinates. Returns the tail rail and
+    the landing of the tail's gate, in place."""
+    width = finger_width(PAIR_L, len(pair.two[0]), "p")
+    top_tracks, bottom_tracks = pair_tracks(pair.w)
+    lanes = PAIR_LANES | pair.outputs
     spans = {}
 
     def strap(net, x, y, ty):
@@ -670,119 +702,136 @@ def pair_block():
         via1(x, ty)
         spans.setdefault((net, ty), []).append(x)
 
-    for name, (gates, strips, flip) in {"one": (ROW_ONE, STRIPS_ONE, False), "two": (ROW_TWO, STRIPS_TWO, True)}.items():
-        gate_pins, strip_pins = pair_row(gates, strips, flip)
+    for name, (gates, strips), flip in (("one", pair.one, False), ("two", pair.two, True)):
+        gate_pins, strip_pins = pair_row(pair.w, gates, strips, flip)
         for net, x, y in gate_pins:
             strap(net, x, y, GATE_TRACKS[name, net])
         for net, x, y in strip_pins:
-            strap(net, x, y, (BOTTOM_TRACKS if flip else TOP_TRACKS)[net])
+            strap(net, x, y, (bottom_tracks if flip else top_tracks)[net])
 
-    # the pair's own well, tied to the tail through a guard ring
-    guard_ring(-0.6, -16.6, width + 0.6, PAIR_W + 4.3, "n", mcon=False)
-    rect("nwell", -1.19, -17.19, width + 1.19, PAIR_W + 4.89)
-    for y_tap, y_track in ((PAIR_W + 4.5, TOP_TRACKS["tail"]), (-16.8, BOTTOM_TRACKS["tail"])):
-        x = width + 0.8
+    # the pair's own well and guard ring, on the tail or up to the tail devices' VDDA rail
+    guard_ring(-0.6, -pair.w - 0.6, width + 0.6, pair.w + 4.3, "n", mcon=False)
+    rect("nwell", -1.19, -pair.w - 1.19, width + 1.19, pair.w + 4.89)
+    tail_y = pair.w + 7.9
+    # The 10-bit tail is shifted so that its drains clear the ring's tie. The 8-bit tail's gates
+    # are 2.1 um, so that its drain pitch is twice the pair's and its drains land on the pair's
+    # own tail straps; at 2 um one of them fell 0.45 um from a strap.
+    tail_width = finger_width(pair.tail_l, pair.units, "p")
+    tail_x = snap(width / 2 - tail_width / 2 + pair.tail_shift)
+    x = width + 0.8
+    if pair.bulk == "VDDA":
+        y_tap, rail = pair.w + 4.5, tail_y + 1.8
         mcons(x - 0.15, y_tap - 0.15, x + 0.15, y_tap + 0.15)
-        rect("met1", x - 0.16, min(y_tap, y_track) - 0.2, x + 0.16, max(y_tap, y_track) + 0.2)
-        via1(x, y_track)
-        spans.setdefault(("tail", y_track), []).append(x)
+        rect("met1", x - 0.16, y_tap - 0.2, x + 0.16, rail + 0.3)
+        rect("met1", tail_x, rail - 0.3, x + 0.16, rail + 0.3)
+    else:
+        for y_tap, y_track in ((pair.w + 4.5, top_tracks["tail"]), (-pair.w - 0.8, bottom_tracks["tail"])):
+            mcons(x - 0.15, y_tap - 0.15, x + 0.15, y_tap + 0.15)
+            rect("met1", x - 0.16, min(y_tap, y_track) - 0.2, x + 0.16, max(y_tap, y_track) + 0.2)
+            via1(x, y_track)
+            spans.setdefault(("tail", y_track), []).append(x)
 
-    # tail: six vbp units sharing a diffusion, sources out, drains to the tail
-    tail_width = finger_width(2, 6, "p")
-    tail_x = snap(width / 2 - tail_width / 2 + 0.6)  # its tail drains clear of the ring's tie
+    # tail: vbp units sharing a diffusion, sources out, drains to the tail
     straps = []
-    with frame(tail_x, TAIL_Y):
-        strip_x, gate_x = fingers(1, 2, 6, "p")
+    with frame(tail_x, tail_y):
+        strip_x, gate_x = fingers(1, pair.tail_l, pair.units, "p")
         rect("poly", gate_x[0], -0.5, gate_x[-1], -0.17)
         for index, x in enumerate(strip_x):
             if index % 2:
                 straps.append(("tail", *outer(x, PIN_Y)))
             else:
                 rect("met1", x - 0.145, 1, x + 0.145, 1.6)
-        straps.append(("vbp", *outer(gate_x[2], PIN_Y)))
+        straps.append(("vbp", *outer(gate_x[pair.units // 2 - 1], PIN_Y)))
         strip_tap(-0.3, tail_width + 0.3, 1.6, "n")
         rect("met1", -0.3, 1.5, tail_width + 0.3, 2.1)
         rect("nwell", -0.48, -0.18, tail_width + 0.48, 2.19)
     for net, x, y in straps:
-        strap(net, x, y, TOP_TRACKS[net])
-    vbp_end = (-2.7, TOP_TRACKS["vbp"])
+        strap(net, x, y, top_tracks[net])
+    vbp_end = (-2.7, top_tracks["vbp"])
     spans[("vbp", vbp_end[1])].append(vbp_end[0])
     stack(*vbp_end, (2, 4))
     rect("met3", vbp_end[0] - 0.32, vbp_end[1] - 0.19, vbp_end[0] + 0.32, vbp_end[1] + 0.19)
 
     # lanes joining the tracks of one net
     for (net, y), xs in spans.items():
-        if net in PAIR_LANES:
-            xs.append(PAIR_LANES[net])
-            via2(PAIR_LANES[net], y)
+        if net in lanes:
+            xs.append(lanes[net])
+            via2(lanes[net], y)
         rect("met2", min(xs) - 0.2, y - 0.185, max(xs) + 0.2, y + 0.185)
     for net in ("inp", "inn", "tail"):
         ys = [y for (name, y) in spans if name == net]
-        drop(net, PAIR_LANES[net], min(ys), max(ys), "met3")
-    return here(tail_x + tail_width / 2, TAIL_Y + 1.8)
+        drop(net, lanes[net], min(ys), max(ys), "met3")
+    return here(tail_x + tail_width / 2, tail_y + 1.8), here(*vbp_end)
 
 
-# Loads: A and B interleaved as A B B A A B B A, a dummy at each end, serpentine links on met2
+# Loads: A and B interleaved in pairs (A B B A A B ...), a dummy at each end, serpentine links on met2
 
 LOAD_PITCH = 1.2
 LOAD_L = 30
-LOAD_SIDES = ["dummy", "A", "B", "B", "A", "A", "B", "B", "A", "dummy"]
-BOTTOM_LINKS = [(1, 4, -0.5), (5, 8, -0.5), (2, 3, 0.5), (6, 7, 0.5)]  # positions and the link's offset
-TOP_LINKS = [(4, 5, 0.5), (3, 6, -0.5)]
-LOAD_EXITS = {1: "outp", 2: "outn"}
-LOAD_GROUNDS = [0, 7, 8, 9]
+LOAD_NETS = {"A": "outp", "B": "outn"}
+LOADS10 = ["dummy"] + ["A", "B", "B", "A"] * 2 + ["dummy"]
+LOADS8 = ["dummy"] + ["A", "B", "B", "A"] * 3 + ["dummy"]
 
 
-def loads():
-    """The eight load segments and two dummies, upright. Returns the exits as {net: (x, y)}."""
+def loads(sides):
+    """The load segments, upright. Each side's segments are in series from its first, whose top pad is
+    the exit, to its last, whose top pad goes to VSSA; the links alternate between the bottom and the
+    top pads, A's 0.5 um below the pads at the bottom and above them at the top and B's the other way,
+    so that they pass each other. Returns the exits as {net: (x, y)}."""
     length = 2 * RESISTOR_HEAD + LOAD_L
-    pads = [poly_resistor(i * LOAD_PITCH, 0, LOAD_L) for i in range(len(LOAD_SIDES))]
-    right = (len(LOAD_SIDES) - 1) * LOAD_PITCH + 0.35
+    pads = [poly_resistor(i * LOAD_PITCH, 0, LOAD_L) for i in range(len(sides))]
+    right = (len(sides) - 1) * LOAD_PITCH + 0.35
     resistor_implants(0, 0, right, length)
     guard_ring(-0.6, -0.6, right + 0.6, length + 0.6, "p")
     for box in ((-1.01, -1.01, right + 1.01, -0.6), (-1.01, length + 0.6, right + 1.01, length + 1.01),
                 (-1.01, -1.01, -0.6, length + 1.01), (right + 0.6, -1.01, right + 1.01, length + 1.01)):
         rect("met1", *box)
-    for links, end in ((BOTTOM_LINKS, 0), (TOP_LINKS, 1)):
-        for a, b, offset in links:
+    exits = {}
+    for side, sign in (("A", -1), ("B", 1)):
+        chain = [position for position, name in enumerate(sides) if name == side]
+        assert len(chain) % 2 == 0, "a side must end on its top pad"
+        for index, (a, b) in enumerate(zip(chain, chain[1:])):
+            end = index % 2
+            offset = 0.5 * sign * (-1 if end else 1)
             (xa, ya), (xb, _) = pads[a][end], pads[b][end]
             for x in (xa, xb):
                 via1(x, ya + offset)
             rect("met2", xa - 0.16, ya + offset - 0.15, xb + 0.16, ya + offset + 0.15)
-    for position in LOAD_GROUNDS:
-        for end, (x, y) in enumerate(pads[position]):
-            if end or LOAD_SIDES[position] == "dummy":
-                rect("met1", x - 0.145, -0.8 if end == 0 else y, x + 0.145, y if end == 0 else length + 0.8)
-    exits = {}
-    for position, net in LOAD_EXITS.items():
-        x, y = pads[position][1]
+        x, y = pads[chain[-1]][1]
+        rect("met1", x - 0.145, y, x + 0.145, length + 0.8)
+        x, y = pads[chain[0]][1]
         via1(x, y)
         rect("met2", x - 0.16, y, x + 0.16, length + 1.8)
-        exits[net] = here(x, length + 1.8)
+        exits[LOAD_NETS[side]] = here(x, length + 1.8)
+    for position in (0, len(sides) - 1):
+        (x0, y0), (x1, y1) = pads[position]
+        rect("met1", x0 - 0.145, -0.8, x0 + 0.145, y0)
+        rect("met1", x1 - 0.145, y1, x1 + 0.145, length + 0.8)
     return exits
 
 
-# Preamplifier placement: loads, pair and C_L in a line above the capacitor column
+# The 10-bit preamplifier: pair along the top, loads upright under C_L at the right
 
-PAIR_X, PAIR_Y = 59.6, 101.5  # origin of the upright pair drawing, turned clockwise
-LOADS_X = 4.0
-PRE_DROPS = {"pre_p": AXIS - 17, "pre_n": AXIS + 17}
-CL_X, CL_Y = 88.0, 92.0
+PAIR_X, PAIR_Y = 59.6, 103.7  # origin of the upright pair drawing, turned clockwise
+LOADS_X, LOADS_Y = 95.5, 54.2
+CL_X, CL_Y = 88.0, 94.2
 CL_SIZE = 5.0
 
 
-def preamp():
-    """Returns the drops of pre_p and pre_n, the vbp landing and the tail rail, all in place."""
+def preamp(drops):
+    """drops: the x of the pre_p and pre_n drops to their switches. Returns the drops' tops, the input
+    lanes, the landing of the tail's gate and the tail rail, all in place."""
     with frame(PAIR_X, PAIR_Y, turn=-90):
-        rail = pair_block()
-        vbp = here(-2.7, TOP_TRACKS["vbp"])
+        rail, gate = pair_block(PAIR10)
+        inputs = {"inp": here(PAIR_LANES["inp"], GATE_TRACKS["two", "inp"]),
+                  "inn": here(PAIR_LANES["inn"], GATE_TRACKS["two", "inn"])}
         for net in ("inp", "inn"):
             label("met3", net, PAIR_LANES[net], 1.8)
-    with frame(LOADS_X, PAIR_Y - PAIR_LANES["outp"] + 0.175 + LOAD_PITCH, turn=-90):
-        exits = loads()
-        ring = here(5, -0.8)
-    rect("met1", SPINES["VSSA"][0] - 0.55, ring[1] - 0.3, ring[0] + 0.2, ring[1] + 0.3)
-    supply_tie(SPINES["VSSA"][0], ring[1], 1)
+    with frame(LOADS_X, LOADS_Y):
+        exits = loads(LOADS10)
+        ring = here((len(LOADS10) - 1) * LOAD_PITCH + 1.15, 5)
+    rect("met1", ring[0] - 0.2, ring[1] - 0.3, SPINES["VSSA"][1] + 0.55, ring[1] + 0.3)
+    supply_tie(SPINES["VSSA"][1], ring[1], 1)
 
     # C_L side by side on a shared grounded plate
     caps = [(CL_X, CL_Y), (CL_X + 8, CL_Y)]
@@ -792,39 +841,152 @@ def preamp():
     rect("met3", CL_X + 8 + CL_SIZE, CL_Y + 2.7, SPINES["VSSA"][1] + 0.55, CL_Y + 3.3)
     supply_tie(SPINES["VSSA"][1], CL_Y + 3.0, 3)
 
-    # the output lines: from the loads' exits, past both drops, to the C_L plates
-    drops = {}
-    for net, (x, y), cap in (("outp", exits["outp"], caps[0]), ("outn", exits["outn"], caps[1])):
-        stub = cap[0] + 2.0
-        rect("met3", x - 0.2, y - 0.17, stub + 0.2, y + 0.17)
+    # the output lines: from the drops to the switches, along the pair, to the C_L plates and the loads' exits
+    tops = {}
+    for net, cap, pre in (("outp", caps[0], "pre_p"), ("outn", caps[1], "pre_n")):
+        y = PAIR_Y - PAIR10.outputs[net]
+        x, top = exits[net]
+        rect("met2", x - 0.16, top, x + 0.16, y)
         via2(x, y)
+        stub = cap[0] + 2.0
+        rect("met3", drops[pre] - 0.2, y - 0.17, max(x, stub) + 0.2, y + 0.17)
         rect("met4", stub - 0.2, y, stub + 0.2, CL_Y + 1)
         via3(stub, y)
-        pre = "pre_p" if net == "outp" else "pre_n"
-        via3(PRE_DROPS[pre], y)
-        drops[pre] = (PRE_DROPS[pre], y)
-    return drops, vbp, rail
+        via3(drops[pre], y)
+        tops[pre] = y
+    return tops, inputs, gate, rail
+
+
+# The 8-bit preamplifier, left of the latch's capacitors: the pair turned with its tail toward the
+# VDDA spine, the output lines over the loads' first segments, C_L on the drops to the switches
+
+PAIR8_X, PAIR8_Y = 23.2, 56.1  # origin of the upright pair drawing, turned anticlockwise
+LOADS8_X = 4.0
+CL8_Y = 63.0
+CL8_SIZE = 2.0
+
+
+def preamp8(drops):
+    """drops: the x of the pre8_p and pre8_n drops to their switches. Returns the drops' tops, the input
+    lanes and the landing of the tail's gate, all in place."""
+    with frame(PAIR8_X, PAIR8_Y, turn=90):
+        rail, gate = pair_block(PAIR8)
+        inputs = {"inp": here(PAIR_LANES["inp"], 1.2), "inn": here(PAIR_LANES["inn"], 2.0)}
+        ends = {net: here(0, pair_tracks(PAIR8.w)[0][net])[0] for net in ("outp", "outn")}
+    lines = {net: PAIR8_Y + PAIR8.outputs[net] for net in ("outp", "outn")}
+    base = lines["outp"] - LOAD_PITCH - 0.175  # the first segment's pads on the outp line
+    with frame(LOADS8_X, base, flip=True, turn=90):
+        exits = loads(LOADS8)
+        ring = here(5, -0.8)
+    assert all(abs(exits[net][1] - lines[net]) < 0.01 for net in lines), "an exit misses its line"
+    rect("met1", SPINES["VSSA"][0] - 0.55, ring[1] - 0.3, ring[0] + 0.2, ring[1] + 0.3)
+    supply_tie(SPINES["VSSA"][0], ring[1], 1)
+    rect("met1", SPINES["VDDA"][0] - 0.55, rail[1] - 0.3, rail[0] + 0.2, rail[1] + 0.3)
+    supply_tie(SPINES["VDDA"][0], rail[1], 1)
+
+    # output lines over the loads' first segments, from the far end of the pair to the exits
+    tops = {}
+    for net, pre in (("outp", "pre8_p"), ("outn", "pre8_n")):
+        x, y = exits[net]
+        rect("met3", ends[net] - 0.2, y - 0.17, x + 0.2, y + 0.17)
+        via2(x, y)
+        via3(drops[pre], y)
+        tops[pre] = y
+
+    # C_L side by side either side of the drops, on a shared plate tied up to the loads' ring
+    left, right = drops["pre8_p"] - 0.145 - CL8_SIZE, drops["pre8_n"] + 0.145
+    for x, drop_x in ((left, drops["pre8_p"]), (right, drops["pre8_n"])):
+        mim(x, CL8_Y, CL8_SIZE, CL8_SIZE)
+        rect("met4", min(x + 0.5, drop_x), CL8_Y + 0.1, max(x + CL8_SIZE - 0.5, drop_x), CL8_Y + CL8_SIZE - 0.1)
+    rect("met3", left - 0.2, CL8_Y - 0.2, right + CL8_SIZE + 0.2, CL8_Y + CL8_SIZE + 0.2)
+    middle = (drops["pre8_p"] + drops["pre8_n"]) / 2
+    rect("met3", middle - 0.17, CL8_Y + CL8_SIZE, middle + 0.17, base - 0.8)
+    stack(middle, base - 0.8, (1, 3))
+    return tops, inputs, gate
+
+
+# Mode select: the inverter's and the tail gates' nfets and the path switches in an n row on the VSSA
+# line, their pfets in a p row above, a channel between
+
+DEVICES.update({
+    "sw_p": ("n", 1, 0.15, False, "pre_p", "mode10", "lat_p", "mode8", "pre8_p"),
+    "sw_n": ("n", 1, 0.15, False, "pre_n", "mode10", "lat_n", "mode8", "pre8_n"),
+    "im_n": ("n", 0.42, 0.15, False, "VSSA", "mode8", "mode10"),
+    "tg10_n": ("n", 0.42, 0.15, False, "vbt10", "mode10", "vbp"),
+    "tg8_n": ("n", 0.42, 0.15, False, "vbt8", "mode8", "vbp"),
+    "im_p": ("p", 0.84, 0.15, False, "VDDA", "mode8", "mode10"),
+    "tg10_p": ("p", 0.42, 0.15, False, "vbp", "mode8", "vbt10", "mode10", "VDDA"),
+    "tg8_p": ("p", 0.42, 0.15, False, "vbp", "mode10", "vbt8", "mode8", "VDDA"),
+})
+MODE_TRACKS = ["vbt10", "vbt8", "vbp", "mode10", "mode8"]
+MODE_X = 10.5
+SWITCH_X = 34.3  # each path's two switches share their latch-side drain, and the two sides mirror
+DROPPED = ["pre_p", "pre_n", "pre8_p", "pre8_n", "lat_p", "lat_n"]  # switch pins that take drops, not tracks
+VBP_X = 18.5  # vbp rises here from channel 1
+VBT10_X = 4.3  # vbt10 rises here beside the loads' ring and runs along the top to the 10-bit tail
+
+
+def mode_rows():
+    """Returns the pins of both rows for the channel, the switch pins that take drops, and the y of the
+    top track."""
+    y_n = VSSA_LINE + 2.1
+    y_p = y_n + 1.5 + 0.55 * (len(MODE_TRACKS) - 1) + 1.0
+    n_row = packed(["im_n", "tg10_n", "tg8_n"], MODE_X)
+    n_row += [("sw_p", SWITCH_X, False), ("sw_n", SWITCH_X + width_of("sw_p") + ROW_GAP, True)]
+    pins = row(n_row, y_n, True, "n") + row(packed(["im_p", "tg10_p", "tg8_p"], MODE_X), y_p, False, "p")
+    for x in range(12, 42, 6):
+        via1(x, VSSA_LINE + 0.1)  # the n row's rail lies on the VSSA line
+    rail = rail_y(y_p, 0.84, False)
+    rect("met1", SPINES["VDDA"][0] - 0.55, rail - 0.3, MODE_X, rail + 0.3)
+    supply_tie(SPINES["VDDA"][0], rail, 1)
+    switched = {net: (x, y) for net, x, y, _ in pins if net in DROPPED}
+    for x, y in switched.values():
+        rect("met3", x - 0.17, y - 0.4, x + 0.17, y + 0.4)
+        via3(x, y)
+    return [pin for pin in pins if pin[0] not in DROPPED], switched, y_p - 1.0
 
 
 # Assembly
 
-TOP_Y = 106.6
+TOP_Y = 108.8
+VBT10_Y = TOP_Y - 0.6
 
 
 def comparator():
     core, logic, extent = latch()
     mim_drops = capacitors(core)
-    pre_drops, vbp, rail = preamp()
-    drops = mim_drops + [(net, x, y) for net, (x, y) in pre_drops.items()]
+    mode_pins, switched, mode_y = mode_rows()
+    pre_tops, inputs, gate10, rail = preamp({net: switched[net][0] for net in ("pre_p", "pre_n")})
+    pre8_tops, inputs8, gate8 = preamp8({net: switched[net][0] for net in ("pre8_p", "pre8_n")})
+    mode_tracks = channel(MODE_TRACKS, mode_y, mode_pins,
+                          [("vbt10", VBT10_X, "met4"), ("vbp", VBP_X, "met4"), ("vbt8", gate8[0], "met4")])
+    lats = [(net, *switched[net]) for net in ("lat_p", "lat_n")]
+    drops = mim_drops + lats + [("vbp", VBP_X, mode_tracks["vbp"])]
+    for net, x, y in lats:
+        clear(core, net, x)
+    clear(core, "vbp", VBP_X)
     low, high = latch_wiring(core, logic, extent, [(net, x, "met4") for net, x, _ in drops])
     for net, x, y in drops:
         drop(net, x, high[net], y)
 
-    # vbp up the right side to the tail devices
-    lane = extent[1] + 0.8 + RIGHT_LANES.index("vbp") * LANE_PITCH
-    via3(lane, high["vbp"])
-    drop("vbp", lane, high["vbp"], vbp[1])
-    rect("met4", vbp[0] - 0.2, vbp[1] - 0.2, lane + 0.2, vbp[1] + 0.2)
+    # both paths' outputs down to their switches
+    for net, y in (pre_tops | pre8_tops).items():
+        x, pin_y = switched[net]
+        drop(net, x, pin_y, y)
+
+    # tail gates
+    drop("vbt8", gate8[0], mode_tracks["vbt8"], gate8[1])
+    drop("vbt10", VBT10_X, mode_tracks["vbt10"], VBT10_Y)
+    rect("met4", VBT10_X - 0.2, VBT10_Y - 0.2, gate10[0] + 0.2, VBT10_Y + 0.2)
+    drop("vbt10", gate10[0], gate10[1], VBT10_Y)
+
+    # inputs from the 10-bit pair's lanes over to the 8-bit pair's
+    for net in ("inp", "inn"):
+        (x0, y0), (x1, y1) = inputs[net], inputs8[net]
+        via3(x0, y0)
+        via3(x1, y1)
+        rect("met4", x1 - 0.2, y0 - 0.2, x0 + 0.2, y0 + 0.2)
+        drop(net, x1, y1, y0)
 
     # supplies: met4 spines at both sides
     for net, xs in SPINES.items():
@@ -840,6 +1002,7 @@ def comparator():
     # ports on the channel tracks
     for net in ("outp", "outn", "cal_a", "cal_fb", "fire"):
         label("met2", net, min(x for name, x, *_ in logic if name == net), low[net])
+    label("met2", "mode8", min(x for name, x, *_ in mode_pins if name == "mode8"), mode_tracks["mode8"])
     for net in ("vbp", "vbn_casc"):
         label("met2", net, min(x for name, x, *_ in core if name == net), high[net])
 

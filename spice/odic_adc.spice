@@ -1,6 +1,6 @@
 * Odic analog macro
 .subckt odic_adc VDDA VSSA VREFP VREFN VCM VINP VINN IBIAS
-+ trk top_cm top_short cal_a cal_fb fire
++ trk top_cm top_short cal_a cal_fb fire mode8
 + dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
 + cmp_p cmp_n
 
@@ -11,6 +11,7 @@ xbsh top_short top_short_i top_short_ib VDDA VSSA odic_inbuf
 xbca cal_a cal_a_i cal_a_ib VDDA VSSA odic_inbuf
 xbcf cal_fb cal_fb_i cal_fb_ib VDDA VSSA odic_inbuf
 xbfi fire fire_i fire_ib VDDA VSSA odic_inbuf
+xbm8 mode8 mode8_i mode8_ib VDDA VSSA odic_inbuf
 xbd9 dac9 d9 d9b VDDA VSSA odic_inbuf
 xbd8 dac8 d8 d8b VDDA VSSA odic_inbuf
 xbd7 dac7 d7 d7b VDDA VSSA odic_inbuf
@@ -35,6 +36,6 @@ xsht top_p top_short_i top_n VSSA sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=1 ad=4.
 xshs sub_p top_short_i sub_n VSSA sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * Comparator and bias
-xcmp top_p top_n cmp_p cmp_n vbp vbn_casc cal_a_i cal_fb_i fire_i VDDA VSSA odic_comparator
+xcmp top_p top_n cmp_p cmp_n vbp vbn_casc cal_a_i cal_fb_i fire_i mode8_i VDDA VSSA odic_comparator
 xbias IBIAS vbp vbn_casc VDDA VSSA odic_bias
 .ends odic_adc

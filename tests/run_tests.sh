@@ -9,6 +9,9 @@ verilator --lint-only -Wall --top-module odic_sequencer_cosim \
 echo "sequencer bench lint"
 verilator --lint-only -Wall --timing --top-module seq_bench \
     benches/seq_bench.sv model/odic_adc_model.sv rtl/odic_sequencer.sv
+echo "model bench builds in Icarus"
+iverilog -g2012 -o "$(mktemp -d)/odic_model_bench" \
+    model/odic_model_bench.sv model/odic_adc_top.sv model/odic_adc_model.sv rtl/odic_sequencer.sv
 echo "generated DAC netlist matches its generator"
 python3 -c 'import sys; sys.path.insert(0, "tools"); import gen_cdac; sys.stdout.write(gen_cdac.netlist())' \
     | diff - spice/odic_cdac.spice
@@ -33,5 +36,7 @@ python3 -m unittest tests.test_adc_metrics
 echo "model bench: deck assembly, printed figures and the parameter file"
 python3 -m unittest tests.test_model_bench
 tests/test_model.sh
+echo "record tools: power by block, crossing tables"
+python3 -m unittest tests.test_records
 
 echo "own tests: passed"
