@@ -9,11 +9,12 @@ LAYOUT := build/gds/odic_comparator.gds
 MODEL_BENCH := build/model/odic_model_bench
 MODEL_SOURCES := model/odic_model_bench.sv model/odic_adc_top.sv model/odic_adc_model.sv rtl/odic_sequencer.sv
 CROSSING_BENCHES := tgate_ron cdac_steps preamp_char latch_char latch_cal_loop \
-	latch_cal_startup comparator_resolve comparator_noise
+	latch_cal_startup comparator_resolve comparator_noise preamp8_char
+CROSSING_BENCHES8 := comparator_resolve comparator_noise
 CROSSING_CORNERS := ss_cold_1v98,ss_hot_1v62,ff_cold_1v62,ff_hot_1v62,ss_cold_1v62_rc_low,ff_hot_1v98_rc_high
 
-.PHONY: all layout layout-png flow flow-png sim model check test signoff crossings mismatch model-seeds \
-	model-oldmim gear plots clean
+.PHONY: all layout layout-png flow flow-png sim model model8 check test signoff crossings mismatch model-seeds \
+	model-oldmim gear latch-share plots clean
 
 all: $(COSIM) layout $(MODEL_BENCH)
 
@@ -60,6 +61,12 @@ model: $(MODEL_BENCH) layout
 	grep -E '^(dnl_max_lsb|dnl_code|inl_max_lsb|inl_code|missing_codes|sndr_db|sfdr_db|thd_db|enob_bits) = ' \
 		build/model-tt/spec/model/tt/command.log
 
+# The same in 8-bit mode; its figures are in 8-bit LSB
+model8: $(MODEL_BENCH) layout
+	$(SIGNOFF) sim signoff/odic.toml model8 --corner tt --samples 0 --out build/model8-tt
+	grep -E '^(dnl_max_lsb|dnl_code|inl_max_lsb|inl_code|missing_codes|sndr_db|sfdr_db|thd_db|enob_bits) = ' \
+		build/model8-tt/spec/model8/tt/command.log
+
 test: $(COSIM) $(MODEL_BENCH)
 	tests/run_tests.sh
 
@@ -82,6 +89,10 @@ crossings: $(COSIM) layout
 	$(SIGNOFF) sim sweeps/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 		-j 4 --out build/crossings/blocks | tee build/crossings/blocks.log; \
 	echo "blocks: $$(( $$(date +%s) - start )) s"
+	start=$$(date +%s); \
+	$(SIGNOFF) sim sweeps/crossings.toml $(CROSSING_BENCHES8) --corner $(CROSSING_CORNERS) --at mode8=1 \
+		-j 4 --out build/crossings/blocks8 | tee build/crossings/blocks8.log; \
+	echo "blocks in 8-bit mode: $$(( $$(date +%s) - start )) s"
 	start=$$(date +%s); \
 	$(SIGNOFF) sim sweeps/crossings.toml adc_codes --corner ff_hot_1v62 \
 		-j 1 --out build/crossings/adc_codes | tee build/crossings/adc_codes.log; \
@@ -117,7 +128,19 @@ model-oldmim: $(MODEL_BENCH) layout
 	echo "model: $$(( $$(date +%s) - start )) s"
 	python3 tools/model_oldmim.py build/model-oldmim doc/model_oldmim.rst
 
-# One conversion on transistors with gear integration, and the power of each block
+# The latch's calibration share on the drawn comparator and on its schematic, then on the
+# schematic with the drawn wiring added back a group of nets at a time
+latch-share: layout
+	rm -rf build/latch-share && mkdir -p build/latch-share
+	date -u +%Y-%m-%d > build/latch-share/date
+	$(SIGNOFF) extract signoff/comparator.toml odic_comparator
+	$(SIGNOFF) sim signoff/odic.toml latch_share --corner ff_hot,ss_cold \
+		-j 2 --out build/latch-share/extracted | tee build/latch-share/extracted.log
+	$(SIGNOFF) sim signoff/odic.toml latch_share_groups --corner ff_hot,ss_cold --schematic \
+		-j 2 --out build/latch-share/groups | tee build/latch-share/groups.log
+
+# One conversion on transistors with gear integration, and the power of each block in both
+# modes; the two gear copies run side by side
 gear: $(COSIM) layout
 	rm -rf build/gear-base
 	start=$$(date +%s); \
@@ -125,12 +148,14 @@ gear: $(COSIM) layout
 		| tee build/gear-base.log; \
 	echo "adc_codes: $$(( $$(date +%s) - start )) s"
 	start=$$(date +%s); \
-	python3 tools/conversion_waves.py run build/gear-base build/gear; \
+	python3 tools/conversion_waves.py run build/gear-base build/gear & ten=$$!; \
+	python3 tools/conversion_waves.py run build/gear-base build/gear8 --bits 8 || exit 1; \
+	wait $$ten || exit 1; \
 	echo "gear: $$(( $$(date +%s) - start )) s"
-	python3 tools/power_by_block.py build/gear doc/power_by_block.rst
+	python3 tools/power_by_block.py build/gear build/gear8 doc/power_by_block.rst
 
 # Plot scripts run in a venv of their own with matplotlib; CI makes no plots. They read
-# the runs of make model, model-seeds and gear.
+# the runs of make model, model8, model-seeds and gear.
 PLOT_VENV := build/venv
 PLOT_PYTHON := $(PLOT_VENV)/bin/python
 
@@ -141,6 +166,7 @@ $(PLOT_VENV)/.matplotlib:
 
 plots: $(PLOT_VENV)/.matplotlib
 	$(PLOT_PYTHON) tools/plot_model.py build/model-tt doc
+	$(PLOT_PYTHON) tools/plot_model.py build/model8-tt doc --bits 8
 	$(PLOT_PYTHON) tools/plot_model_seeds.py build/model-seeds doc/model_seeds_sndr.png
 	$(PLOT_PYTHON) tools/conversion_waves.py plot build/gear doc
 

@@ -21,7 +21,14 @@ SAMPLE_CYCLE = 12
 # Cycle 35 of the first conversion begins at 125 ns, and every input holds for 5 us
 TRACK_START = 125e-9 + (INPUT - 1) * CYCLES * CLOCK
 WINDOW = (TRACK_START - CLOCK, TRACK_START + (CYCLES + 1) * CLOCK)
-POWER_WINDOW = ("125n", "40125n")
+
+# Settings of the copy in each mode. Reset clears mode8, which loads from res8 only on the edge
+# that leaves the first cycle 35 (250 ns), so the 8-bit copy averages over conversions 2 to 8,
+# seven whole 8-bit frames. Its deck checks the latch reset at 8 fire edges a conversion.
+MODES = {
+    10: {"res8": "0", "power_window": ("125n", "40125n"), "fire_edges": 80},
+    8: {"res8": "{vdd}", "power_window": ("5125n", "40125n"), "fire_edges": 64},
+}
 
 CONTROLS = ["trk", "top_cm", "top_short", "cal_a", "cal_fb", "fire"]
 BITS = [f"dac{bit}" for bit in range(9, -1, -1)]
@@ -47,6 +54,10 @@ SOURCES = {
     "vcm": "v(vcm_src)*(-i(vvcm))",
     "ibias": "v(ibias)*1e-6",
 }
+
+# Preamplifier tails inside the comparator, by the gate net that each tail's mode switch
+# drives in the extracted cell, or by the preamplifier's subcircuit in its schematic
+TAILS = {"tail10": ("vbt10", "odic_preamp"), "tail8": ("vbt8", "odic_preamp8")}
 
 
 class GearError(Exception):
@@ -84,10 +95,46 @@ def with_ammeters(text):
     return text[:match.start()] + "\n".join(body) + text[match.end():]
 
 
-def measures():
-    lines = ["* Power of every block and bench source over the deck's power window"]
-    start, stop = POWER_WINDOW
+COMPARATOR = re.compile(r"^\.subckt odic_comparator .*?^\.ends odic_comparator$",
+                        flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+
+
+def with_tail_meters(text):
+    """The odic_comparator subcircuit with a 0 V source in the VDDA connection of each
+    preamplifier's tail, so that the two paths' currents can be told apart."""
+    match = COMPARATOR.search(text)
+    if not match:
+        raise GearError("the netlist holds no odic_comparator subcircuit")
+    lines = re.sub(r"\n\+", " ", match.group(0)).split("\n")
+    gates = {gate: tail for tail, (gate, _) in TAILS.items()}
+    cells = {cell: tail for tail, (_, cell) in TAILS.items()}
+    body, metered = [], set()
+    for line in lines:
+        words = line.split()
+        tail = None
+        if len(words) > 5 and words[0][0] in "xXmM" and "pfet" in words[5] and words[2] in gates:
+            # Drain and source of an extracted device come in either order; the bulk stays
+            if "VDDA" in (words[1], words[3]):
+                tail = gates[words[2]]
+                words[1:4] = [f"vdda_{tail}" if word == "VDDA" else word for word in words[1:4]]
+        elif len(words) > 2 and words[0][0] in "xX" and words[-1] in cells and "VDDA" in words:
+            tail = cells[words[-1]]
+            words = [f"vdda_{tail}" if word == "VDDA" else word for word in words]
+        body.append(" ".join(words))
+        if tail:
+            metered.add(tail)
+    absent = sorted(set(TAILS) - metered)
+    if absent:
+        raise GearError(f"no VDDA connection of {', '.join(absent)} found in odic_comparator")
+    body[-1:-1] = [f"vam_{tail} VDDA vdda_{tail} 0" for tail in TAILS]
+    return text[:match.start()] + "\n".join(body) + text[match.end():]
+
+
+def measures(bits):
+    lines = ["* Power of every block, tail and bench source over the copy's power window"]
+    start, stop = MODES[bits]["power_window"]
     powers = {f"block_{name}": f"v(vdda)*i(v.xadc.vam_{name})" for name in BLOCKS}
+    powers.update({name: f"v(vdda)*i(v.xadc.xcmp.vam_{name})" for name in TAILS})
     powers.update({f"source_{name}": expression for name, expression in SOURCES.items()})
     for name, expression in powers.items():
         lines += [f"let part_power = {expression}",
@@ -95,6 +142,13 @@ def measures():
                   f"meas tran part_avg avg part_power from={start} to={stop}",
                   "let part_uw = part_avg*1e6",
                   f'echo "{name}_uw = $&part_uw"']
+    lines += ["", "* The sequencer's mode over the same window",
+              f"meas tran mode8_min_v min v(mode8) from={start} to={stop}",
+              f"meas tran mode8_max_v max v(mode8) from={start} to={stop}",
+              "let supply_v = v(vdda)[0]",
+              'echo "mode8_min_v = $&mode8_min_v"',
+              'echo "mode8_max_v = $&mode8_max_v"',
+              'echo "supply_v = $&supply_v"']
 
     lines += ["", "* One conversion window, written last because setscale moves the plot's scale",
               "let time_points = length(time)",
@@ -110,23 +164,31 @@ def measures():
     return "\n".join(lines) + "\n"
 
 
-def gear_deck(text):
+def gear_deck(text, bits):
+    mode = MODES[bits]
+    start, stop = mode["power_window"]
     text = replace_once(text, r"^(\.option seed=\d+\s*)$", r"\1\n.option method=gear", "'.option seed' lines")
     text = with_ammeters(text)
     if len(re.findall(r"^tran 1n 40\.2u ", text, flags=re.MULTILINE)) != 1:
         raise GearError("the base deck has no single 'tran 1n 40.2u' line, so its power window is unknown")
+    text = replace_once(text, r"^vres8 res8 0 0$", f"vres8 res8 0 {mode['res8']}", "'vres8 res8 0 0' lines")
+    text = replace_once(text, r"^meas tran power_avg avg power from=125n to=40125n$",
+                        f"meas tran power_avg avg power from={start} to={stop}", "power_avg measures")
+    text = replace_once(text, r"^while edge <= 80$", f"while edge <= {mode['fire_edges']}",
+                        "loops over 80 fire edges")
     wanted = [expression.lstrip("-") for expression in WAVES.values()]
     wanted += [f"i(v.xadc.vam_{name})" for name in BLOCKS]
+    wanted += [f"i(v.xadc.xcmp.vam_{name})" for name in TAILS] + ["v(mode8)"]
 
     def add(match):
         saved = match.group(1).split()
         return " ".join(saved + [vector for vector in dict.fromkeys(wanted) if vector not in saved])
 
     text = replace_once(text, r"^(save .*)$", add, "save lines")
-    return replace_once(text, r"^\.endc$", lambda match: measures() + ".endc", "'.endc' lines")
+    return replace_once(text, r"^\.endc$", lambda match: measures(bits) + ".endc", "'.endc' lines")
 
 
-def run(base, folder):
+def run(base, folder, bits=10):
     source = base / "spec" / "adc_codes" / "tt"
     for path in (source / "run.sp", source / "cells.spice", source / "run.log", base / "spice" / ".spiceinit"):
         if not path.is_file():
@@ -140,10 +202,16 @@ def run(base, folder):
             raise GearError(f"{folder} holds files of something other than a gear run; not emptying it")
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    shutil.copy(source / "cells.spice", folder / "cells.spice")
+    # The extracted comparator comes with the cells, a schematic one with the deck
+    cells, deck = (source / "cells.spice").read_text(), gear_deck((source / "run.sp").read_text(), bits)
+    if COMPARATOR.search(cells):
+        cells = with_tail_meters(cells)
+    else:
+        deck = with_tail_meters(deck)
+    (folder / "cells.spice").write_text(cells)
+    (folder / "run.sp").write_text(deck)
     # The settings that signoff gives ngspice; ngspice reads .spiceinit from the working folder
     shutil.copy(base / "spice" / ".spiceinit", folder / ".spiceinit")
-    (folder / "run.sp").write_text(gear_deck((source / "run.sp").read_text()))
     (folder / "base").write_text(f"{base}\n")
     (folder / "date").write_text(datetime.datetime.now(datetime.timezone.utc).date().isoformat() + "\n")
 
@@ -159,7 +227,25 @@ def run(base, folder):
             raise GearError(f"{folder / 'run.log'} printed no {name}")
     if not (folder / "waves.txt").is_file():
         raise GearError(f"ngspice wrote no {folder / 'waves.txt'}")
-    print(f"{folder}: gear run done")
+    held = mode_held(folder / "run.log")
+    if held != bits:
+        raise GearError(f"the sequencer was not in {bits}-bit mode throughout the power window "
+                        f"({held or 'both'}); see {folder / 'run.log'}")
+    print(f"{folder}: gear run in {bits}-bit mode done")
+
+
+def mode_held(log):
+    """10 or 8 where mode8 stayed low or high over the power window, None where it moved."""
+    values = printed(log)
+    for name in ("mode8_min_v", "mode8_max_v", "supply_v"):
+        if name not in values:
+            raise GearError(f"{log} printed no {name}")
+    half = values["supply_v"] / 2
+    if values["mode8_max_v"] < half:
+        return 10
+    if values["mode8_min_v"] > half:
+        return 8
+    return None
 
 
 # Waveforms
@@ -348,12 +434,14 @@ def plot_timing(folder, out):
 
 
 def main():
-    usage = "usage: conversion_waves.py run BASE_RUN GEAR_DIR | plot GEAR_DIR OUT_DIR"
-    if len(sys.argv) != 4 or sys.argv[1] not in ("run", "plot"):
-        sys.exit(usage)
-    if sys.argv[1] == "run":
-        run(Path(sys.argv[2]), Path(sys.argv[3]))
+    usage = "usage: conversion_waves.py run BASE_RUN GEAR_DIR [--bits 8] | plot GEAR_DIR OUT_DIR"
+    arguments = sys.argv[1:]
+    if arguments[:1] == ["run"] and len(arguments) >= 3 and arguments[3:] in ([], ["--bits", "8"], ["--bits", "10"]):
+        bits = int(arguments[4]) if len(arguments) == 5 else 10
+        run(Path(arguments[1]), Path(arguments[2]), bits)
         return
+    if arguments[:1] != ["plot"] or len(arguments) != 3:
+        sys.exit(usage)
     folder, out = Path(sys.argv[2]), Path(sys.argv[3])
     plot_waves(folder, out / "conversion_waves.png")
     plot_timing(folder, out / "conversion_timing.png")

@@ -37,6 +37,18 @@ FIGURES = [
     ("comparator_noise", "vn_in_uv", "Comparator noise, estimate (uV rms)", "≤ 600", 0),
 ]
 
+# The 8-bit path. preamp8_char runs with the other blocks, and the comparator's benches run
+# again with mode8 = 1 in a folder of their own.
+FIGURES8 = [
+    ("preamp8_char", "gain", "8-bit preamplifier gain", "≥ 2", 2),
+    ("preamp8_char", "tau_ns", "8-bit preamplifier tau (ns)", "≤ 20", 1),
+    ("preamp8_char", "out_cm_v", "8-bit preamplifier output CM (V)", "0.1 to 0.3", 3),
+    ("preamp8_char", "tail_headroom_v", "8-bit preamplifier tail headroom (V)", "≥ 0", 3),
+    ("comparator_resolve", "t_resolve_ns", "Comparator decision, 1.5 mV, 8-bit path (ns)", "≤ 60", 1),
+    ("comparator_noise", "vn_in_uv", "Comparator noise, 8-bit path, estimate (uV rms)", "≤ 800", 0),
+]
+MODE8_BENCHES = {"comparator_resolve", "comparator_noise"}
+
 CODE_FIGURES = [
     ("code_error_lsb", "Code error (LSB)", 0),
     ("top_min_v", "Lowest top plate (V)", 3),
@@ -97,20 +109,42 @@ def list_table(header, rows, widths):
     return lines
 
 
-def crossings(run_dir, missing):
+def run_values(run, missing):
+    """The run's figures, or None with the run counted as missing."""
+    try:
+        return printed(run)
+    except FileNotFoundError:
+        missing.append(f"the run in {run}")
+        return None
+
+
+def block_table(run_dir, figures, missing, mode8=()):
+    """Figures of block benches at every crossing; the benches in mode8 ran with mode8 = 1,
+    which signoff adds to the name of each run's folder."""
     rows = []
-    for bench, name, label, limit, decimals in FIGURES:
+    for bench, name, label, limit, decimals in figures:
         row = [label, limit]
         for corner in CROSSINGS:
-            values = printed(run_dir / "blocks" / "spec" / bench / corner)
-            row.append(cell(values, name, decimals, missing))
+            if bench in mode8:
+                values = run_values(run_dir / "blocks8" / "spec" / bench / f"{corner}_mode8_1.0", missing)
+            else:
+                values = run_values(run_dir / "blocks" / "spec" / bench / corner, missing)
+            row.append("no run" if values is None else cell(values, name, decimals, missing))
         rows.append(row)
+    return list_table(["Figure", "Limit"] + [f"``{corner}``" for corner in CROSSINGS],
+                      rows, [30, 10] + [10] * len(CROSSINGS))
+
+
+def crossings(run_dir, missing):
     date = (run_dir / "date").read_text().strip()
     lines = [f"Run of {date}, nominal devices, the comparator extracted from its layout.", ""]
-    lines += list_table(["Figure", "Limit"] + [f"``{corner}``" for corner in CROSSINGS],
-                        rows, [30, 10] + [10] * len(CROSSINGS))
+    lines += block_table(run_dir, FIGURES, missing)
+    lines += ["", "The 8-bit path in the same run: ``preamp8_char`` on the bare 8-bit preamplifier, "
+              "``comparator_resolve`` and ``comparator_noise`` on the extracted comparator with "
+              "``mode8 = 1``.", ""]
+    lines += block_table(run_dir, FIGURES8, missing, MODE8_BENCHES)
 
-    values = printed(run_dir / "adc_codes" / "spec" / "adc_codes" / "ff_hot_1v62")
+    values = run_values(run_dir / "adc_codes" / "spec" / "adc_codes" / "ff_hot_1v62", missing) or {}
     rows = []
     for index in range(1, 9):
         try:

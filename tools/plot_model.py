@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Transfer, DNL, INL and spectrum of the model's run at tt."""
+"""Transfer, DNL, INL and spectrum of the model's run at tt, or the spectrum of its 8-bit run."""
 
 import math
 import sys
@@ -83,7 +83,7 @@ def transfer(folder, date, ramp, linearity, out):
     save(figure, out)
 
 
-def spectrum(folder, date, sine, metrics, out):
+def spectrum(folder, date, sine, metrics, out, bench=None):
     power = numpy.array(metrics["power"])
     points = len(sine)
     bins = numpy.arange(len(power))
@@ -106,18 +106,37 @@ def spectrum(folder, date, sine, metrics, out):
     axis.set_ylabel("power (dBFS)")
     axis.legend(loc="upper left")
     tone = tone_bin * SAMPLE_RATE / points / 1e3
-    axis.set_title(f"SNDR {metrics['sndr_db']:.2f} dB, SFDR {metrics['sfdr_db']:.2f} dB, "
+    mode = "8-bit mode, " if bench == "model8" else ""
+    axis.set_title(f"{mode}SNDR {metrics['sndr_db']:.2f} dB, SFDR {metrics['sfdr_db']:.2f} dB, "
                    f"ENOB {metrics['enob_bits']:.2f} bits\n"
                    f"{points} points, {tone_bin} cycles ({tone:.2f} kHz at 200 kS/s), no window")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    footer(figure, folder, date, f"tt, nominal devices, tone at {metrics['signal_dbfs']:.2f} dBFS")
+    run = f"{bench} at tt" if bench else "tt"
+    footer(figure, folder, date, f"{run}, nominal devices, tone at {metrics['signal_dbfs']:.2f} dBFS")
     save(figure, out)
 
 
+def spectrum8(folder, out):
+    """The 8-bit tone of a model8 run, whose codes carry the 8-bit result in code[9:2]."""
+    run = folder / "spec" / "model8" / "tt"
+    log = run / "command.log"
+    date = run_date(folder, log=log)
+    values = model.figures(need(log).read_text(errors="replace"), log)
+    sine = model.read_in_mode(need(run / "codes_sine8.txt"), 1)
+    codes = adc_metrics.at_resolution([row.code for row in sine], 8)
+    metrics = adc_metrics.sine_metrics(codes, bits=8)
+    check(values, "sndr_db", metrics["sndr_db"], 1e-3, log)
+    check(values, "sfdr_db", metrics["sfdr_db"], 1e-3, log)
+    spectrum(folder, date, sine, metrics, out / "model8_spectrum.png", bench="model8")
+
+
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: plot_model.py RUN_DIR OUT_DIR")
+    if len(sys.argv) not in (3, 5) or sys.argv[3:] not in ([], ["--bits", "8"]):
+        sys.exit("usage: plot_model.py RUN_DIR OUT_DIR [--bits 8]")
     folder, out = Path(sys.argv[1]), Path(sys.argv[2])
+    if sys.argv[3:]:
+        spectrum8(folder, out)
+        return
     run = folder / "spec" / "model" / "tt"
     log = run / "command.log"
     date = run_date(folder, log=log)
