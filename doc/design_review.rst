@@ -6,8 +6,10 @@ and who worked concrete cases through it: headroom, range, stability and
 start-up at the worst corner, the sequencer's orders, and the CPU time of the
 longest run. A second reading of the plan added line 12, a reading of
 the plan for the drawn comparator and the corner crossings added lines 13
-to 17, and a reading of the plan for the model added lines 18 to 21. Each line below is a
-failing case that held, the fix now in the design, and the bench or run that
+to 17, a reading of the plan for the model added lines 18 to 21, and a
+reading of the plan for the 8-bit mode added lines 22 to 25 and 28 (its
+lines 26 and 27 are about the DAC's drawn array, which is not drawn yet).
+Each line below is a failing case that held, the fix now in the design, and the bench or run that
 covers it. "Pending" means the covering bench is not built yet and the case
 stands in ``signoff/pending``.
 
@@ -236,3 +238,59 @@ stands in ``signoff/pending``.
        under mismatch each sample has its own weights and offset.
      - The parameters that each ``model`` run prints with the deck that
        gave them; the run times that ``.ci/run`` prints.
+   * - 22
+     - serious
+     - In 8-bit mode the latch, the bias, the buffers and the reference draw
+       what they draw in 10-bit mode. With the 10-bit tail off and a 1 uA
+       8-bit tail the macro takes about 17 uW at tt, so a 16 uW row could
+       only be met with a tail under one 0.5 uA bias unit, and the 10-bit
+       tail left on in 8-bit mode gives about 22.5 uW.
+     - The 8-bit tail is two bias units (1 uA), the 10-bit tail is turned
+       off at its own gate in 8-bit mode, and the row is 18 uW.
+     - The project's own row ``power8_analog`` (``adc_modes``, 8-bit frames
+       only).
+   * - 23
+     - serious
+     - An unselected path that only opens its loads leaves its C_L, wiring
+       and drains (about 140 fF) on the latch's inputs. With 8-bit loads of
+       200 kOhm or more the 8-bit pole reaches 30 ns, and the recovery from a
+       full-scale decision to the right sign for 1.5 mV passes the 122 ns A
+       phase. The 8-bit path's capacitance also slows the 10-bit path.
+     - Each path reaches the latch's inputs through its own pair of nfet
+       switches, with its C_L on its own side of them, so the latch's inputs
+       carry only the unselected switches' junctions.
+     - ``comparator8_resolve``; ``comparator_resolve`` and
+       ``dac_settling_residue`` in 10-bit mode on the same cell.
+   * - 24
+     - serious
+     - Reset and en low hold the counter in cycle 35, so a mode loaded only
+       when leaving cycle 34 keeps its reset value through the first
+       conversion after power-up, reset or wake-up. With res8 high that
+       conversion runs in 10-bit mode, and 8-bit code centres cannot show it,
+       since code[9:2] is right either way.
+     - ``mode8`` loads from ``res8`` on every edge that leaves cycle 34 or
+       35, the edges that hold cycle 35 included, and rst_n clears it.
+     - ``seq_bench`` (power-up and en rising in each mode, a res8 change at
+       every cycle of a conversion, reset mid-conversion with res8 high);
+       ``seq_reset`` with res8 at either level.
+   * - 25
+     - serious
+     - A separate agreement bench for the 8-bit mode would repeat the
+       transistor transient, and a model that needs the 8-bit parameters in
+       every file would make all 66 model runs characterise the 8-bit path
+       too. CI would grow past its 30 minutes.
+     - One command bench, ``adc_modes``, runs the converter in both modes
+       once a corner and prints ``codes8_corners``, ``mode_change``,
+       ``power8_analog`` and ``model8_agreement``. The 8-bit parameters are
+       an optional group of the model's file, and the model stops with an
+       error if mode8 rises without them.
+     - The run times that ``.ci/run`` prints; ``tests/test_model.sh``.
+   * - 28
+     - moderate
+     - A 10-bit preamplifier's gain moves from 3.84 at ss_cold to 2.43 at
+       ff_hot, so an 8-bit path sized for a gain of 2 at ss_cold falls to
+       about 1.3 at ff_hot, where kT is highest and the noise row hardest.
+     - The 8-bit path is sized for a gain of at least 2 at ff_hot, and its
+       pole is checked at ss_cold with the latch-side load.
+     - ``comparator8_noise`` at every corner; ``comparator8_resolve``;
+       ``preamp8_char`` and the model's ``preamp8_gain`` at each corner.

@@ -330,3 +330,21 @@ of this under mismatch, holds within a third of its ±12 mV limit, and the
 latch's 1 mV budget stays open in ``signoff/pending``. These figures are
 from the latch before its output stage changed (Latch output window hidden
 by a stale copy); ``latch_char`` gives -1.31 mV at ff_hot after it, as before.
+
+8-bit pair's well on its tail
+-----------------------------
+
+The 8-bit preamplifier was first drawn like the 10-bit one, its input pair's
+well tied to its tail. On the extracted comparator at ss_cold,
+``comparator_resolve`` in 8-bit mode took the small decision after the
+negative full-scale one 264 ns after fire, and the other small decision never
+came. After a full-scale input the tail sits about 0.7 V low, and the tail
+node carries the well's 33 fF to the substrate, which 1 uA slews at about
+5 mV/ns. The schematic has no well capacitance, so ``preamp8_char`` did not
+show it. With the bulk and well on VDDA the body effect costs about 0.15 V
+of the tail's headroom (0.13 V of saturation margin is left at ss_cold), and
+the gain at ff_hot rises from 2.14 to 2.53, so the loads went from ten to
+eight segments a side, which brings the pole at ss_cold back near 17 ns on
+the bench's 35 fF load. Runs: ``signoff sim signoff/odic.toml
+comparator_resolve --corner ss_cold --at mode8=1`` on the extracted cell,
+and ``preamp8_char`` at tt, ss_cold and ff_hot.
