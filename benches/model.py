@@ -348,13 +348,8 @@ def prepare(folder, header, cells, temperature, seed, path8=False):
     return params_file
 
 
-def main():
-    folder, header, cells, supply, temperature, seed = environment()
-    params_file = prepare(folder, header, cells, temperature, seed)
-
-    ramp, linearity = run_ramp(params_file, folder, supply)
-    sine, spectrum = run_sine(params_file, folder, supply)
-
+def print_records(ramp, linearity, sine, spectrum):
+    """The figures of a ramp and a tone, in the LSB of the mode they ran in."""
     print(f"ramp_conversions = {len(ramp)}")
     print(f"ramp_unresolved = {sum(row.unresolved for row in ramp)}")
     print(f"sine_unresolved = {sum(row.unresolved for row in sine)}")
@@ -362,6 +357,13 @@ def main():
         print(f"{name} = {linearity[name]:.6g}")
     for name in ("sndr_db", "sfdr_db", "spur_bin", "thd_db", "enob_bits", "signal_dbfs"):
         print(f"{name} = {spectrum[name]:.6g}")
+
+
+def main():
+    folder, header, cells, supply, temperature, seed = environment()
+    params_file = prepare(folder, header, cells, temperature, seed)
+
+    print_records(*run_ramp(params_file, folder, supply), *run_sine(params_file, folder, supply))
 
 
 if __name__ == "__main__":

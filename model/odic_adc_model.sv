@@ -115,6 +115,33 @@ module odic_adc_model (
         return side == P ? "p" : "n";
     endfunction
 
+    // Terms of the preamplifier and comparator, by their 10-bit names
+    localparam int PATH_TERMS = 7;
+
+    function automatic string path_term(input int term);
+        case (term)
+            0:       return "preamp_gain";
+            1:       return "preamp_tau_s";
+            2:       return "preamp_clip_v";
+            3:       return "preamp_slew_v_per_s";
+            4:       return "offset_v";
+            5:       return "noise_decision_v";
+            default: return "noise_stored_v";
+        endcase
+    endfunction
+
+    // The 8-bit path's name of a term carries an 8 after its first word (offset8_v)
+    function automatic string path_name(input int term, input int path);
+        string name;
+        name = path_term(term);
+        if (path == PATH10)
+            return name;
+        for (int i = 0; i < name.len(); i++)
+            if (name[i] == "_")
+                return {name.substr(0, i - 1), "8", name.substr(i, name.len() - 1)};
+        return {name, "8"};
+    endfunction
+
     function automatic string weight_name(input int side, input int group);
         if (group == SAMPLE_UNIT)
             return $sformatf("weight_%s_sample", side_name(side));
@@ -144,26 +171,16 @@ module odic_adc_model (
         add_name("cap_top_p_f");
         add_name("cap_top_n_f");
         add_name("tau_dac_s");
-        add_name("preamp_gain");
-        add_name("preamp_tau_s");
-        add_name("preamp_clip_v");
-        add_name("preamp_slew_v_per_s");
-        add_name("offset_v");
-        add_name("noise_decision_v");
-        add_name("noise_stored_v");
+        for (int term = 0; term < PATH_TERMS; term++)
+            add_name(path_name(term, PATH10));
         add_name("latch_delay_min_s");
         add_name("latch_delay_s");
         add_name("latch_tau_s");
         if (name_count != REQUIRED_NAMES)
             $fatal(1, "odic_adc_model: %0d required parameter names declared, %0d expected",
                    name_count, REQUIRED_NAMES);
-        add_name("preamp8_gain");
-        add_name("preamp8_tau_s");
-        add_name("preamp8_clip_v");
-        add_name("preamp8_slew_v_per_s");
-        add_name("offset8_v");
-        add_name("noise8_decision_v");
-        add_name("noise8_stored_v");
+        for (int term = 0; term < PATH_TERMS; term++)
+            add_name(path_name(term, PATH8));
         if (name_count != NAMES)
             $fatal(1, "odic_adc_model: %0d parameter names declared, %0d expected", name_count, NAMES);
     endtask
@@ -365,21 +382,14 @@ module odic_adc_model (
         latch_delay     = value_of("latch_delay_s");
         latch_tau       = value_of("latch_tau_s");
 
-        path_gain[PATH10]           = value_of("preamp_gain");
-        path_tau[PATH10]            = value_of("preamp_tau_s");
-        path_clip[PATH10]           = value_of("preamp_clip_v");
-        path_slew[PATH10]           = value_of("preamp_slew_v_per_s");
-        path_offset[PATH10]         = value_of("offset_v");
-        path_noise_decision[PATH10] = value_of("noise_decision_v");
-        path_noise_stored[PATH10]   = value_of("noise_stored_v");
-        if (has_path8) begin
-            path_gain[PATH8]           = value_of("preamp8_gain");
-            path_tau[PATH8]            = value_of("preamp8_tau_s");
-            path_clip[PATH8]           = value_of("preamp8_clip_v");
-            path_slew[PATH8]           = value_of("preamp8_slew_v_per_s");
-            path_offset[PATH8]         = value_of("offset8_v");
-            path_noise_decision[PATH8] = value_of("noise8_decision_v");
-            path_noise_stored[PATH8]   = value_of("noise8_stored_v");
+        for (int which = PATH10; which <= (has_path8 ? PATH8 : PATH10); which++) begin
+            path_gain[which]           = value_of(path_name(0, which));
+            path_tau[which]            = value_of(path_name(1, which));
+            path_clip[which]           = value_of(path_name(2, which));
+            path_slew[which]           = value_of(path_name(3, which));
+            path_offset[which]         = value_of(path_name(4, which));
+            path_noise_decision[which] = value_of(path_name(5, which));
+            path_noise_stored[which]   = value_of(path_name(6, which));
         end
 
         if (temperature_k <= 0.0)

@@ -87,37 +87,40 @@ module odic_model_bench;
         return text.atoi();
     endfunction
 
+    // First position at or after start that holds no digit
+    function automatic int digits_end(input string text, input int start);
+        int position;
+        position = start;
+        while (position < text.len() && text[position] >= "0" && text[position] <= "9")
+            position++;
+        return position;
+    endfunction
+
     // [+-] digits [. digits] [(e|E) [+-] digits]
     function automatic bit is_number(input string text);
         int position;
+        int mark;
         int digits;
         position = 0;
-        digits = 0;
         if (position < text.len() && (text[position] == "+" || text[position] == "-"))
             position++;
-        while (position < text.len() && text[position] >= "0" && text[position] <= "9") begin
-            position++;
-            digits++;
-        end
+        mark = position;
+        position = digits_end(text, mark);
+        digits = position - mark;
         if (position < text.len() && text[position] == ".") begin
-            position++;
-            while (position < text.len() && text[position] >= "0" && text[position] <= "9") begin
-                position++;
-                digits++;
-            end
+            mark = position + 1;
+            position = digits_end(text, mark);
+            digits += position - mark;
         end
         if (digits == 0)
             return 1'b0;
         if (position < text.len() && (text[position] == "e" || text[position] == "E")) begin
             position++;
-            digits = 0;
             if (position < text.len() && (text[position] == "+" || text[position] == "-"))
                 position++;
-            while (position < text.len() && text[position] >= "0" && text[position] <= "9") begin
-                position++;
-                digits++;
-            end
-            if (digits == 0)
+            mark = position;
+            position = digits_end(text, mark);
+            if (position == mark)
                 return 1'b0;
         end
         return position == text.len();
