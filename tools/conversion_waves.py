@@ -47,7 +47,7 @@ WAVES = {
 
 # Blocks of odic_adc with their own VDDA pin; the 16 input buffers are summed in the table
 BLOCKS = ["xcmp", "xbias", "xdacp", "xdacn"] + [
-    f"xb{name}" for name in ["trk", "cm", "sh", "ca", "cf", "fi"] + [f"d{bit}" for bit in range(9, -1, -1)]]
+    f"xb{name}" for name in ["trk", "cm", "sh", "ca", "cf", "fi", "m8"] + [f"d{bit}" for bit in range(9, -1, -1)]]
 SOURCES = {
     "vdda": "v(vdda)*(-i(vvdda))",
     "vrefp": "v(vrefp_src)*(-i(vvrefp))",
