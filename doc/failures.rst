@@ -319,17 +319,62 @@ Three changes were tried on copies, none adopted:
    +0.31 mV, and every comparator row still met when drawn, but +1.94 mV at
    ff, -40 C, 1.62 V.
 
-A probe on copies of ``comparator_offset`` with 100 nA drawn from the
-preamplifier's P output, a 10.1 mV offset at the latch input, found that
-the drawn comparator keeps 25 % of it after calibration at ff_hot and 34 %
-at ss, -40 C, 1.98 V, where the schematic comparator keeps 8.5 %, and the
-attempts kept 28 to 33 %. The held state before the decision is alike in
-both, so the extra part arises during regeneration from the latch's
-wiring; it is not located. The comparator's offset row, which includes all
-of this under mismatch, holds within a third of its ±12 mV limit, and the
-latch's 1 mV budget stays open in ``signoff/pending``. These figures are
-from the latch before its output stage changed (Latch output window hidden
-by a stale copy); ``latch_char`` gives -1.31 mV at ff_hot after it, as before.
+The bench ``latch_share`` measures how much of an offset at the latch's
+input survives calibration: it draws 100 nA from the 10-bit
+preamplifier's P output, about 10 mV at the latch input, and searches the
+comparator's offset with and without it. On the drawn comparator it keeps
+32.8 % at ss_cold and 25.2 % at ff_hot, where the schematic keeps 0.7 % and
+8.4 %. ``latch_share_groups`` reruns it on the schematic with the drawn
+cell's wiring capacitance added back a group of nets at a time (all but the
+64 capacitors on the load resistors' inner nodes, which the schematic does
+not have), which gives, at ss_cold and ff_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Wiring added to the schematic
+     - ss_cold (%)
+     - ff_hot (%)
+   * - none
+     - 0.7
+     - 8.4
+   * - all of it
+     - 34.1
+     - 25.9
+   * - all but two couplings
+     - 4.6
+     - 16.2
+   * - g11-g3 and g12-g4 alone (2.3 fF a side)
+     - 27.3
+     - 21.8
+   * - g7 and g8 to srst and srst_n alone
+     - 15.8
+     - 19.9
+
+Two couplings carry most of it. After calibration the two branches hold
+unequal currents, so a step that is alike on both sides turns into a
+differential error in proportion to the offset being cancelled. The held
+cascode gates g11 and g12 fall to VSSA from unequal levels when
+calibration ends and step the held M3/M4 gates through about 2.3 fF each.
+The held M7/M8 gates see srst through 0.86 fF and srst_n through 0.67 fF,
+and the two lines switch in opposite directions at every fire, so the
+difference steps both gates alike.
+
+A fourth attempt mended both in the layout: a grounded met4 line between
+each held cascode gate and the M3/M4 gate drop (2.40 to 0.25 fF), a
+grounded track between srst and the g7/g8 track, and the S_SC dummy's g7
+strips joined to S_SC's on met1 at the far end of the diffusion, so that
+only one strip rises (0.32 and 0.35 fF to srst and srst_n). The share fell to 4.9 % at ss_cold and 11.6 %
+at ff_hot, with DRC and LVS clean, but the decision slowed, since the
+unequal step had been pulling the held gates down at every fire:
+comparator_resolve went from 44.5 to 49.7 ns at ss_cold and from 58.8 to
+73.2 ns at ss, 85 C, 1.62 V, past 60 ns at that crossing. That layout is
+not drawn, and the latch's 1 mV budget stays open in ``signoff/pending``.
+The comparator's offset row, which includes all of this under mismatch,
+holds within a third of its ±12 mV limit. Runs: ``make latch-share``
+(extracted and group figures), and ``signoff sim sweeps/crossings.toml
+comparator_resolve --corner ss_hot_1v62`` on both layouts, all
+2026-12-25.
 
 8-bit pair's well on its tail
 -----------------------------

@@ -28,169 +28,169 @@ Run of 2026-12-25, the model with the comparator extracted from its layout, 30 s
      - SNDR (dB) ``ss_cold``
      - DNL (LSB) ``ss_cold``
    * - lowest SNDR, worst DNL
-     - 60.68
-     - 0.281
-     - 60.55
-     - 0.250
+     - 60.57
+     - 0.203
+     - 60.53
+     - 0.203
    * - median
      - 60.74
      - 0.133
-     - 60.65
-     - 0.117
-   * - highest SNDR, best DNL
-     - 60.83
-     - 0.094
-     - 60.75
-     - 0.094
-   * - 1
-     - 60.74
-     - 0.109
-     - 60.61
-     - 0.094
-   * - 2
-     - 60.74
-     - 0.109
-     - 60.60
-     - 0.109
-   * - 3
-     - 60.73
+     - 60.64
      - 0.125
-     - 60.64
-     - 0.109
-   * - 4
-     - 60.71
-     - 0.281
-     - 60.64
-     - 0.250
-   * - 5
+   * - highest SNDR, best DNL
+     - 60.79
+     - 0.094
      - 60.73
+     - 0.078
+   * - 1
+     - 60.72
+     - 0.141
+     - 60.57
+     - 0.156
+   * - 2
+     - 60.73
+     - 0.141
+     - 60.64
+     - 0.172
+   * - 3
+     - 60.57
+     - 0.156
+     - 60.53
+     - 0.156
+   * - 4
+     - 60.77
      - 0.109
-     - 60.65
+     - 60.68
+     - 0.094
+   * - 5
+     - 60.77
+     - 0.094
+     - 60.68
      - 0.109
    * - 6
-     - 60.75
-     - 0.141
-     - 60.58
-     - 0.109
-   * - 7
-     - 60.69
-     - 0.141
-     - 60.63
-     - 0.109
-   * - 8
      - 60.71
-     - 0.141
-     - 60.67
+     - 0.109
+     - 60.63
+     - 0.125
+   * - 7
+     - 60.71
+     - 0.125
+     - 60.64
+     - 0.172
+   * - 8
+     - 60.63
+     - 0.125
+     - 60.58
      - 0.141
    * - 9
-     - 60.68
+     - 60.60
      - 0.141
      - 60.62
-     - 0.156
+     - 0.109
    * - 10
-     - 60.71
-     - 0.141
-     - 60.63
+     - 60.68
+     - 0.156
+     - 60.62
      - 0.125
    * - 11
-     - 60.73
-     - 0.094
-     - 60.64
+     - 60.78
      - 0.125
+     - 60.68
+     - 0.094
    * - 12
+     - 60.67
+     - 0.109
+     - 60.63
+     - 0.141
+   * - 13
+     - 60.66
+     - 0.141
+     - 60.61
+     - 0.156
+   * - 14
+     - 60.78
+     - 0.109
+     - 60.73
+     - 0.078
+   * - 15
+     - 60.77
+     - 0.109
+     - 60.68
+     - 0.109
+   * - 16
      - 60.75
+     - 0.109
+     - 60.66
+     - 0.109
+   * - 17
+     - 60.72
+     - 0.125
+     - 60.66
+     - 0.125
+   * - 18
+     - 60.76
+     - 0.094
+     - 60.67
+     - 0.109
+   * - 19
+     - 60.75
+     - 0.172
+     - 60.64
+     - 0.172
+   * - 20
+     - 60.79
+     - 0.109
+     - 60.69
+     - 0.109
+   * - 21
+     - 60.75
+     - 0.125
+     - 60.65
+     - 0.109
+   * - 22
+     - 60.76
+     - 0.156
+     - 60.64
+     - 0.109
+   * - 23
+     - 60.73
+     - 0.156
+     - 60.68
+     - 0.156
+   * - 24
+     - 60.76
+     - 0.141
+     - 60.66
+     - 0.125
+   * - 25
+     - 60.68
+     - 0.172
+     - 60.59
+     - 0.156
+   * - 26
+     - 60.77
+     - 0.156
+     - 60.68
+     - 0.094
+   * - 27
+     - 60.65
+     - 0.203
+     - 60.57
+     - 0.203
+   * - 28
+     - 60.68
+     - 0.188
+     - 60.57
+     - 0.188
+   * - 29
+     - 60.77
      - 0.109
      - 60.63
      - 0.125
-   * - 13
-     - 60.77
-     - 0.141
-     - 60.66
-     - 0.094
-   * - 14
-     - 60.77
-     - 0.141
-     - 60.71
-     - 0.125
-   * - 15
-     - 60.70
-     - 0.187
-     - 60.65
-     - 0.172
-   * - 16
-     - 60.72
-     - 0.141
-     - 60.65
-     - 0.109
-   * - 17
-     - 60.71
-     - 0.109
-     - 60.66
-     - 0.094
-   * - 18
-     - 60.83
-     - 0.109
-     - 60.75
-     - 0.094
-   * - 19
-     - 60.79
-     - 0.125
-     - 60.67
-     - 0.094
-   * - 20
-     - 60.70
-     - 0.187
-     - 60.61
-     - 0.172
-   * - 21
-     - 60.75
-     - 0.109
-     - 60.64
-     - 0.109
-   * - 22
-     - 60.77
-     - 0.094
-     - 60.70
-     - 0.109
-   * - 23
-     - 60.80
-     - 0.109
-     - 60.73
-     - 0.094
-   * - 24
-     - 60.79
-     - 0.141
-     - 60.72
-     - 0.125
-   * - 25
-     - 60.74
-     - 0.125
-     - 60.72
-     - 0.141
-   * - 26
-     - 60.82
-     - 0.141
-     - 60.69
-     - 0.094
-   * - 27
-     - 60.69
-     - 0.219
-     - 60.55
-     - 0.203
-   * - 28
-     - 60.78
-     - 0.094
-     - 60.64
-     - 0.141
-   * - 29
-     - 60.72
-     - 0.141
-     - 60.64
-     - 0.156
    * - 30
-     - 60.72
-     - 0.125
-     - 60.66
+     - 60.76
      - 0.141
+     - 60.70
+     - 0.094
 
 .. end model seeds table
