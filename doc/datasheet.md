@@ -120,7 +120,7 @@ In 8-bit mode the frame and the cycles up to 12 are the same. Bits 9 to 2
 are tried in cycles 13 to 28, dac[1:0] stay low, cycles 29 to 32 hold the
 result without a fire, and code and done come in cycle 33 as in 10-bit
 mode. mode8 takes res8 on every edge that leaves cycle 34 or 35, the edges
-that hold cycle 35 during reset release and en low included, so a
+that hold cycle 35 while en is low included, and rst_n clears it, so a
 conversion and its calibration run wholly in one mode. A change of res8 at
 any time acts from the next conversion that starts calibrating, and the
 first conversion after it is as good as any other (`mode_change` below).
