@@ -7,6 +7,7 @@ import adc_metrics
 import model
 
 RES8_START = 1
+CONVERSIONS = 7
 
 
 def main():
@@ -14,26 +15,23 @@ def main():
 
     # Transistors: the deck judges each code against the input at its own sampling instant
     deck = model.BENCHES / "adc_modes.sp"
-    transistors = model.run_deck(deck, folder, header, cells, ["conversions", "res8_low_ns", "res8_high_ns"])
-    count = int(transistors["conversions"])
-    names = [f"{kind}_{n}" for n in range(1, count + 1)
+    names = [f"{kind}_{n}" for n in range(1, CONVERSIONS + 1)
              for kind in ("t_sample_ns", "input", "mode8", "code", "ideal")]
     figures = ["codes8_error_lsb", "codes10_error_lsb", "mode_change_error_lsb", "power8_uw",
                "top_min_v", "top_max_v", "reset_fails", "unresolved_conversions"]
-    for name in names + figures:
-        if name not in transistors:
-            raise model.BenchError(f"{deck.name} printed no {name}; see {folder / 'adc_modes.log'}")
+    transistors = model.run_deck(deck, folder, header, cells, names + figures + ["res8_low_ns", "res8_high_ns"],
+                                 settings={"conversions": CONVERSIONS})
     if transistors["codes8_error_lsb"] >= 256:
         raise model.BenchError("the adc_modes deck voided its own run; see adc_modes.log")
-    modes = [int(transistors[f"mode8_{n}"]) for n in range(1, count + 1)]
-    codes = [int(transistors[f"code_{n}"]) for n in range(1, count + 1)]
+    modes = [int(transistors[f"mode8_{n}"]) for n in range(1, CONVERSIONS + 1)]
+    codes = [int(transistors[f"code_{n}"]) for n in range(1, CONVERSIONS + 1)]
     if modes[0] != RES8_START:
         raise model.BenchError(f"the first conversion after reset ran with mode8 = {modes[0]}, "
                                f"and res8 was {RES8_START} from the start")
 
     # Model on the same tone, res8 toggled at the same instants
     params_file = model.prepare(folder, header, cells, temperature, seed, path8=True)
-    conversions = model.run_tone(params_file, folder, supply, count, RES8_START,
+    conversions = model.run_tone(params_file, folder, supply, CONVERSIONS, RES8_START,
                                  [transistors["res8_low_ns"], transistors["res8_high_ns"]])
     mismatched = [n for n, (row, mode) in enumerate(zip(conversions, modes), start=1) if row.mode8 != mode]
     if mismatched:
