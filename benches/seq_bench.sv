@@ -539,31 +539,30 @@ module seq_bench;
         convert(next, '0);
     endtask
 
-    // Reset in the B phase of a bit cycle, away from a clock edge, then a conversion
+    // A reset pulse away from a clock edge, the idle state checked inside it, then a conversion
+    task automatic reset_pulse(input string where, input int cycles, input real next);
+        #(CLOCK_HALF_NS / 2.0);
+        rst_n = 1'b0;
+        #1;
+        check_idle(where);
+        repeat (cycles) @(negedge clk);
+        rst_n = 1'b1;
+        convert(next, '0);
+    endtask
+
+    // Reset in the B phase of a bit cycle, then a conversion
     task automatic reset_in_conversion(input real stopped, input int from_cycle, input real next);
         wait_cycle(0);
         apply(stopped, '0);
         wait_cycle(from_cycle);
-        #(CLOCK_HALF_NS / 2.0);
-        rst_n = 1'b0;
         planned_stops++;
-        #1;
-        check_idle("1 ns into reset");
-        repeat (3) @(negedge clk);
-        rst_n = 1'b1;
-        convert(next, '0);
+        reset_pulse("1 ns into reset", 3, next);
     endtask
 
     // Reset between conversions, as at power-up, with res8 already at its level
     task automatic power_up(input logic level, input real next);
         res8 = level;
-        #(CLOCK_HALF_NS / 2.0);
-        rst_n = 1'b0;
-        #1;
-        check_idle("1 ns into power-up reset");
-        repeat (4) @(negedge clk);
-        rst_n = 1'b1;
-        convert(next, '0);
+        reset_pulse("1 ns into power-up reset", 4, next);
     endtask
 
     // One conversion with res8 inverted in the middle of a given cycle of it;
