@@ -393,3 +393,35 @@ eight segments a side, which brings the pole at ss_cold back near 17 ns on
 the bench's 35 fF load. Runs: ``signoff sim signoff/odic.toml
 comparator_resolve --corner ss_cold --at mode8=1`` on the extracted cell,
 and ``preamp8_char`` at tt, ss_cold and ff_hot.
+
+8-bit path slow and low at two crossings
+----------------------------------------
+
+With a 1 uA tail and eight load segments a side, the 8-bit path took 60.5 ns
+to decide 1.5 mV at ss, 85 C, 1.62 V, and its output common mode fell to
+0.097 V at ss, -40 C, 1.62 V with low passives, under the latch's 0.1 V
+window. Both come from a load drop that is small on one side and a pole
+that is slow on the other. The tail is now three bias units (about 1.4 uA)
+and the loads six segments a side: 58.5 ns and 0.103 V at those crossings,
+and 17.5 uW over 8-bit frames at tt against 18 uW. Two bias units 1.5 um
+wide gave only 1.08 to 1.19 uA. The runs are recorded in the crossings
+record, "8-bit path slow and low at two crossings".
+
+Third tail unit beside the pair's strap
+---------------------------------------
+
+Three tail units at L = 2 um put the last tail drain 0.45 um from the 8-bit
+pair's own tail strap on the same track, and their via pads came 0.13 um
+apart (Magic met1.2, KLayout m1.2). At L = 2.1 um the tail's drain pitch is
+twice the pair's strip pitch, so both drains land on the pair's straps, and
+the layout script places the 8-bit tail without the 10-bit tail's offset.
+``signoff run signoff/comparator.toml`` then found no DRC error.
+
+Model bench not built by Icarus
+-------------------------------
+
+The model bench's parser of ``+res8_toggles_ns`` chose between a substring and
+an empty string in a conditional expression, which Verilator accepts and
+Icarus rejects ("Data types string and bool of ternary do not match"), so
+the README's Icarus build failed. The choice is an if statement now, and
+``tests/run_tests.sh`` builds the bench in Icarus as well as in Verilator.
