@@ -400,8 +400,8 @@ and ``preamp8_char`` at tt, ss_cold and ff_hot.
 With a 1 uA tail and eight load segments a side, the 8-bit path took 60.5 ns
 to decide 1.5 mV at ss, 85 C, 1.62 V, and its output common mode fell to
 0.097 V at ss, -40 C, 1.62 V with low passives, under the latch's 0.1 V
-window. Both come from a load drop that is small on one side and a pole
-that is slow on the other. The tail is now three bias units (about 1.4 uA)
+window. Both come from the small tail: 0.5 uA a side leaves little drop on
+low-corner loads, and little current to recover the outputs. The tail is now three bias units (about 1.4 uA)
 and the loads six segments a side: 58.5 ns and 0.103 V at those crossings,
 and 17.5 uW over 8-bit frames at tt against 18 uW. Two bias units 1.5 um
 wide gave only 1.08 to 1.19 uA. The runs are recorded in the crossings
